@@ -1,0 +1,59 @@
+# eucvec: build everything from source and run the main job (make), or the whole test (make test).
+#   make            the generated files, gm/ID tables and decoder, then the 64-state .ac run at tt
+#   make test       the project's test: what .ci/run runs (build, pytest, signoff on each configuration)
+#   make generated  rewrite the committed generated files (table, vectors, words) from their generators
+#   make crossings  each block's shortest bench at the specification's crossings (outside CI)
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GEN := build/gen
+
+.PHONY: all build gmid gen dec states test pytest signoff generated clean
+
+all: build states
+
+build: gmid gen dec
+
+gmid: build/gmid/.done
+build/gmid/.done: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py --out build/gmid
+	touch $@
+
+# The generators write into build/gen; signoff's [[rebuilt]] holds the committed copies to these.
+gen:
+	$(PYTHON) scripts/table.py --out $(GEN)
+	$(PYTHON) scripts/words.py $(GEN)
+
+dec: build/dec.vvp
+build/dec.vvp: rtl/eucvec_dec.sv rtl/eucvec_table.svh
+	mkdir -p build
+	iverilog -g2012 -I rtl -o $@ rtl/eucvec_dec.sv
+
+# The main job: the 64 states at the typical corner, each state's phase, error and gain.
+states:
+	$(SIGNOFF) sim signoff/eucvec.toml states --corner tt
+	$(PYTHON) -m meas.phase --table build/signoff/eucvec.sim.states/spec/states/tt/states.txt
+
+generated: gen
+	cp $(GEN)/rtl/eucvec_table.svh rtl/
+	cp $(GEN)/benches/eucvec_vectors.csv $(GEN)/benches/eucvec_vectors.inc $(GEN)/benches/words_*.inc benches/
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration whole; the wall time of each is printed. SIGNOFF OPEN (all failures pending)
+# exits 0; FAIL or ERROR stops the test.
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run $$config || status=1; \
+	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "---- signoff/pending (not met or not built yet) ----"; cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

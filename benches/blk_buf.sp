@@ -1,0 +1,31 @@
+eucvec_buf block bench: gain into the next-stage load, supply current
+* The core's outputs are modelled by a source of about the core's output impedance (500 ohm a side)
+* at the core's DC level; VBN comes from the bias contract's diode fed by 100 uA.
+.include $ROOT/spice/eucvec_buf.spice
+Xdut inp inn outp outn vbn vdd 0 eucvec_buf
+vdd vdd 0 {vdd}
+* bias contract: nfet_01v8 W=12.5 L=0.5 diode at 100 uA gives VBN for 8 uA/um
+iref vdd vbn 100u
+rref vdd vbn 1Meg
+XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.6 as=3.6 pd=25.6 ps=25.6
+* core output model: DC at vdd - 0.45 V, 500 ohm a side
+vcm cm 0 {vdd - 0.45}
+vsp sp cm dc 0 ac 0.5
+vsn sn cm dc 0 ac -0.5
+rsp sp inp 500
+rsn sn inn 500
+* next-stage model
+cl1 outp 0 200f
+cl2 outn 0 200f
+rl outp outn 5k
+.control
+op
+let buf_idd_ma = -i(vdd)*1000
+print buf_idd_ma
+let vout_dc = v(outp)
+print vout_dc
+ac lin 1 1e9 1e9
+let buf_gain_db = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+print buf_gain_db
+.endc
+.end

@@ -1,0 +1,19 @@
+* The bench around eucvec, shared by the whole-circuit decks: supplies from the corner's {vdd},
+* the reference current, the tester's ITEST level, the 50 ohm RF source and the next-stage load.
+* The RF source is vs (EMF at node rfsrc) behind rs; decks set its AC or transient value.
+* Nodes: rfin outp outn vdd vddc itest and the control pins ci6..ci0 cq6..cq0 eip ein eit eqp eqn eqt.
+Xdut rfin outp outn iref itest vdd vddc 0
++ ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0 eip ein eit eqp eqn eqt eucvec
+vdd vdd 0 {vdd}
+* VDDC is the same rail as VDD, on its own pin so that the core's current can be read
+vddc vddc 0 {vdd}
+* IREF: 100 uA with 1 Mohm in parallel, from the supply
+iref vdd iref 100u
+rref vdd iref 1Meg
+* the tester holds ITEST at 0.6 V
+vtest itest 0 0.6
+rs rfsrc rfin 50
+* next stage: 200 fF each side to ground, 5 kohm differential
+cl1 outp 0 200f
+cl2 outn 0 200f
+rl outp outn 5k
