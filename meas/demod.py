@@ -5,10 +5,13 @@ its word time: X = sum v(t) exp(-j 2 pi f t) over uniformly spaced samples, for 
 output and for RFIN; the word's phase is arg(X_out / X_in), its amplitude 2|X_out|/N. A step from
 word a to word b is good when its phase moved by the ideal (b - a) x 5.625 deg (wrapped) within
 5.625 deg, and the new word's amplitude lies within 3 dB of the mean of all words. steps_ok counts
-the good steps. power_mw is the largest mean supply power over one word's time.
+the good steps. power_mw is the largest mean supply power over one word's time. settle_ns is the
+longest settling over the steps: from the clock edge that loads a word (load_ns after the word is
+applied) to the start of the last one-cycle window whose phase lies more than settle_deg from the
+word's final phase (its last window_ns), plus that window's length.
 
 usage: python3 -m meas.demod FILE --words sweep|cross|LIST --t0-ns T0 [--word-ns 20] [--window-ns 8]
-       [--freq 1e9] [--power]
+       [--freq 1e9] [--power] [--load-ns 3] [--settle-deg 1]
 FILE: header 'time vout vin psup', uniformly spaced samples (ngspice linearize), SI units.
 """
 import argparse
@@ -79,6 +82,25 @@ def steps_ok(words, phases, amplitudes):
     return good
 
 
+def settling(rows, words, phases, t0, word_time, freq, load, tolerance, step=0.1e-9):
+    """The longest settling time, in s, over words 1.. (word 0 starts from reset)."""
+    times, vout, vin = [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
+    cycle = 1 / freq
+    worst = 0.0
+    for i in range(1, len(words)):
+        edge, end = t0 + i * word_time + load, t0 + (i + 1) * word_time
+        settled = edge
+        start = edge
+        while start + cycle <= end + 1e-15:
+            out = tone(times, vout, freq, start, start + cycle)
+            ref = tone(times, vin, freq, start, start + cycle)
+            if abs(out) == 0 or abs(ref) == 0 or abs(wrap(math.degrees(cmath.phase(out / ref)) - phases[i])) > tolerance:
+                settled = start + cycle
+            start += step
+        worst = max(worst, settled - edge)
+    return worst
+
+
 def word_power(rows, count, t0, word_time):
     """The largest mean of psup over one word's time, in W (samples are uniform)."""
     best = None
@@ -101,12 +123,15 @@ def main():
     parser.add_argument("--window-ns", type=float, default=8.0)
     parser.add_argument("--freq", type=float, default=1e9)
     parser.add_argument("--power", action="store_true")
+    parser.add_argument("--load-ns", type=float, default=3.0)
+    parser.add_argument("--settle-deg", type=float, default=1.0)
     args = parser.parse_args()
     words = words_of(args.words)
     rows = read_table(args.file, ["time", "vout", "vin", "psup"])
     t0, word_time, window = args.t0_ns * 1e-9, args.word_ns * 1e-9, args.window_ns * 1e-9
     phases, amplitudes = analyse(rows, words, t0, word_time, window, args.freq)
     emit("steps_ok", steps_ok(words, phases, amplitudes))
+    emit("settle_ns", settling(rows, words, phases, t0, word_time, args.freq, args.load_ns * 1e-9, args.settle_deg) * 1e9)
     if args.power:
         emit("power_mw", word_power(rows, len(words), t0, word_time) * 1e3)
 

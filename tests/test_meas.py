@@ -122,6 +122,28 @@ def test_steps_ok_limits_step_error_and_amplitude():
     assert demod.steps_ok(words, [0.0, 5.625, 11.25], [1.0, 1.0, 10 ** (-4.5 / 20)]) == 1
 
 
+def settling_transient(taus, words=(0, 1, 2), t0=2e-9, word=20e-9, load=3e-9, dt=10e-12, f=1e9):
+    """Word i's phase starts 30 deg off its target at its load edge and decays with taus[i]."""
+    rows = []
+    for s in range(int(round((t0 + len(words) * word) / dt)) + 1):
+        t = s * dt
+        i = min(max(int((t - t0) // word), 0), len(words) - 1)
+        edge = t0 + i * word + load
+        target = words[i] * 5.625
+        phi = target + (30.0 * math.exp(-(t - edge) / taus[i]) if t >= edge and i > 0 else (target if i == 0 else (words[i - 1] * 5.625)))
+        rows.append((t, 0.1 * math.cos(2 * math.pi * f * t + math.radians(phi)), 0.05 * math.cos(2 * math.pi * f * t), 0.0))
+    return rows
+
+
+def test_settling_known_time_and_worst_in_both_orders():
+    # 30 deg decaying to 1 deg takes tau ln 30; a one-cycle window adds up to one cycle.
+    for taus in ((1e-9, 0.5e-9, 2e-9), (1e-9, 2e-9, 0.5e-9)):
+        rows = settling_transient(taus)
+        phases, _ = demod.analyse(rows, [0, 1, 2], 2e-9, 20e-9, 8e-9, 1e9)
+        found = demod.settling(rows, [0, 1, 2], phases, 2e-9, 20e-9, 1e9, 3e-9, 1.0)
+        assert 2e-9 * math.log(30) <= found <= 2e-9 * math.log(30) + 1.2e-9
+
+
 def test_word_power_is_largest_in_both_orders():
     words = [0, 1, 2]
     rows = transient(words, lambda w: 0.0, power=lambda i: [0.010, 0.020, 0.012][i])
