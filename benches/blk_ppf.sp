@@ -1,6 +1,7 @@
 eucvec_ppf block bench: quadrature, gain and balance at 1 GHz
-* The PPF driven differentially (INP-INN = 1 V EMF) through 480 ohm a side, the s2d's output
-* resistance (its poly loads); each output loaded by the core gates as in eucvec_vm: per axis one
+* The PPF driven differentially (INP-INN = 1 V EMF) through the s2d's output resistances (CG-CS
+* balun): INP 480 ohm (640 ohm load || MCG's source-degenerated ro, 1.9 kohm), INN 280 ohm
+* (427 ohm load || MCS's ro, 0.82 kohm); each output loaded by the core gates as in eucvec_vm: per axis one
 * conducting LVT pair (gates on + and -, common source on a 1.6 mA sink, drains at 1.3 V) and one
 * idle pair (sources at VDD, cut off), plus 15 fF estimated wiring per output.
 .include $ROOT/spice/eucvec_ppf.spice
@@ -13,11 +14,11 @@ ibn vdd vbn 100u
 rbn vdd vbn 1meg
 XMBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
-* drive: +/-0.5 V EMF through the s2d's 480 ohm output resistance a side
+* drive: +/-0.5 V EMF through the s2d's output resistances
 vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac 0.5 180
 rsp sp inp 480
-rsn sn inn 480
+rsn sn inn 280
 
 xdut inp inn ip im qp qm vbcore 0 eucvec_ppf
 
@@ -53,7 +54,7 @@ let ppf_q_gain_db = real(db(vq/vin))
 let iq_phase_deg = real(ph(rq))*180/pi
 let iq_phase_err_deg = abs(abs(iq_phase_deg)-90)
 let iq_amp_err_db = abs(real(db(rq)))
-* differential input resistance at INP-INN (the s2d sees half of it a side)
+* differential input resistance at INP-INN (the s2d sees about half of it a side)
 let zin_diff_re = real(vin/((v(sp)-v(inp))/480))
 print ppf_gain_db ppf_q_gain_db iq_phase_deg iq_phase_err_deg iq_amp_err_db
 print zin_diff_re

@@ -48,17 +48,25 @@ set num_threads=1
 op
 let idd_ma = -i(vdds)*1e3
 let vout_dc = v(outp)
-let vtail_dc = v(xs2d.tail)
-print idd_ma vout_dc vtail_dc
+let vs_dc = v(xs2d.s)
+let voutn_dc = v(outn)
+print idd_ma vout_dc voutn_dc vs_dc
 ac lin 1 1e9 1e9
 let vd = v(outp)-v(outn)
 let vi = v(ip)-v(im)
 let s2d_gain_db = real(db(vd/v(rfin)))
 let s2i_gain_db = real(db(vi/v(rfin)))
+* quadrature with the s2d's own (unequal) output impedances driving the PPF
+let rq = (v(qp)-v(qm))/vi
+let iq_phase_err_deg = abs(abs(real(ph(rq))*180/pi)-90)
+let iq_amp_err_db = abs(real(db(rq)))
+* common-mode part of the s2d's output, relative to the differential part
+let s2d_cm_db = real(db((v(outp)+v(outn))/2/vd))
 let zin = v(rfin)/((v(src)-v(rfin))/50)
 let s11_db = real(db((zin-50)/(zin+50)))
 let zin_re = real(zin)
 print s2d_gain_db s2i_gain_db s11_db zin_re
+print iq_phase_err_deg iq_amp_err_db s2d_cm_db
 * EMF for 320 mVppd at OUTP-OUTN (the working swing), from the AC gain
 let a_emf = 0.16/abs(real(mag(vd/v(src))))
 
