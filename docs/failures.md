@@ -25,3 +25,36 @@ unless a line says otherwise.
   follows.
 - **ngspice, .noise.** A second one-point .noise makes plot noise2 (no integrated plot), a
   `save` given before .noise aborts it, and the control language has no sum() (mean() serves).
+
+## Input chain, attempt 2: the noise figure
+
+The plan's stage (50 ohm poly termination, then a resistively loaded pair) cannot reach the NF
+row with this PPF: the termination alone gives F 2, the pair F 14 at 2.3 mA, and the PPF's
+resistors F 19 behind only +5 dB. The s2d became a noise-cancelling common-gate / common-source
+balun, resistively loaded, with the same ports: the common-gate device's 1/(gm+gmb) with a 300
+ohm poly resistor is the 50 ohm match, the common-source device copies the input to the other
+output inverted, and with RL(P)/RL(N) = gm(CS) Rs the common-gate device's channel noise cancels
+in the differential output. A 20 kohm poly resistor holds RFIN at 0 V DC. Each attempt, blk_s2d
+at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core):
+- A, balun with the common-gate current from a VBN sink, 480/480 ohm loads: nf 9.25 / 8.23 /
+  9.90 dB, gain 16.8 / 17.5 / 16.5 dB, 2.64 mA. The sink gave 16 % of the noise: its current
+  enters at the input node, where nothing cancels it.
+- B, a 263 ohm resistor in place of the sink: nf 8.93 / 7.73 / 9.69 dB; input real part 41.5 ohm.
+- C, B with 640 ohm loads: nf 8.70 / 7.53 / 9.48 dB; C', 300 ohm: 8.66 / 7.49 / 9.40 dB.
+- PPF impedance swept on B (R1/C1/R2/C2 from 1k/135f/2k/96f to 500/270f/700/274f): nf flat
+  within 0.2 dB, gain down by up to 2.4 dB. Not kept.
+- D, LVT source followers (0.6 mA each) before the PPF: with the PPF scaled to 500 ohm / 1 kohm,
+  nf 7.45 / 6.16 / 8.52 dB but HD3 -39.7 dBc: the class-A followers cut off, their 0.6 mA below
+  the 0.64 mA peak that the PPF drew. With the first PPF: nf 8.06 / 6.68 / 9.20 dB, HD3 -51.6
+  dBc for 1.4 mA more. Dropped.
+- F, kept: C' with the common-source device at 1.4x the common-gate gm (250 um) and RL(N) 427
+  ohm: nf 8.11 / 6.90 / 8.97 dB, s2d gain 17.45 / 18.05 / 17.10 dB, pin to I outputs 12.5 /
+  13.2 / 12.1 dB, HD3 -66.9 / -65.9 / -64.6 dBc at 320 mVppd, 3.05 / 2.58 / 3.78 mA, S11 -11.7 /
+  -12.1 / -11.2 dB. The common-gate current follows the poly corner (0.96-1.40 mA).
+- G, the common-source device at 2x: nf 7.90 / 6.64 / 8.84 dB for 4.55 mA at ff_hot and S11 -10.5
+  dB. Not kept.
+- A PPF resize from an estimated resistor head value came out 2 % high and moved the ss_cold I/Q
+  error from 0.95 to 1.24 deg: the staggered-pole quadrature has only 0.05-0.1 deg of margin, so
+  any PPF change is rechecked at all three corners.
+- blk_s2d printed an inner node that the redesign removed, and ngspice stopped: a bench that
+  looks inside a block changes with the block.
