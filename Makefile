@@ -28,7 +28,8 @@ gen:
 dec: build/dec.vvp
 build/dec.vvp: rtl/eucvec_dec.sv rtl/eucvec_table.svh
 	mkdir -p build
-	iverilog -g2012 -I rtl -o $@ rtl/eucvec_dec.sv
+	# EUCVEC_COSIM: the simulation-only start-up pulse on every output (see rtl/eucvec_dec.sv)
+	iverilog -g2012 -DEUCVEC_COSIM -I rtl -o $@ rtl/eucvec_dec.sv
 
 # The main job: the 64 states at the typical corner, each state's phase, error and gain.
 states:

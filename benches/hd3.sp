@@ -7,7 +7,7 @@ eucvec hd3: third harmonic at 200 mVppd differential output, 45 degree state, tr
 .include $ROOT/benches/eucvec_pins.inc
 .include $ROOT/benches/eucvec_vectors.inc
 vs rfsrc 0 dc 0 ac 1 sin(0 1m 1e9)
-.save v(outp) v(outn) v(rfin)
+.save v(outp) v(outn) v(rfin) v(rfsrc) v(vdd)
 .control
 let r = 24
 op
