@@ -58,3 +58,56 @@ at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core)
   any PPF change is rechecked at all three corners.
 - blk_s2d printed an inner node that the redesign removed, and ngspice stopped: a bench that
   looks inside a block changes with the block.
+
+## Vector-sum core and DACs (eucvec_vm), bias (eucvec_bias)
+
+- **The table from one pair's voltage gain.** Built from the I+ pair's gain at 1 GHz with the Q
+  axis off, a quadrant of 17 states had 1.71 deg RMS phase error at tt; built from the pair's gm,
+  0.53 deg (a scratch run of the core alone with ideal quadrature drive). Cause: every conducting
+  pair's output conductance (gm/gds about 13) loads the shared outputs, and in a real state both
+  axes conduct, so one pair's gain alone bends the law. Fix: scripts/table.py measures the pair's
+  gm against code; the whole circuit then gave 0.67 deg over the 64 states at tt (states bench).
+- **DAC full scale 1.50 mA.** Cause: the unit at its Vds of 0.3 V runs at 7.5 uA/um, not the
+  contract's 8 uA/um taken at Vds = Vgs (channel-length modulation). Fix: unit W 1.68 um, full
+  scale 1.62 mA (blk_vm, tt).
+- **Load drop 0.32 V gave HD3 -46.8 dBc** in the 45 deg state at 247 mVppd (core alone, tt).
+  Cause: at a fixed output swing the pairs' HD3 grows as the square of the input that they need,
+  which rises as the load drop falls. Fix: about 500 ohm loads (0.40 V drop), -51.3 dBc. The core's
+  gain is then +9.8 dB against the plan's +5 dB; it is kept, as it helps HD3 and the NF.
+- **dac_margin_mv 92 mV at ff_hot.** Cause: the unit's Vdsat reaches 0.18 V there. Fix: a larger
+  VCAS resistor; 162 / 113 / 131 mV in the whole circuit (states bench).
+- **VBCORE's replica copy runs short at ss_cold.** Its PMOS copy has 0.13 V of Vsd there and gives
+  81 of 96 uA, so VBCORE is about 30 mV low; the copies were spread over more fingers, and the rest
+  is taken up in the replica's resistor. Open for the next issue.
+- **Bias levels moved with mismatch.** A single 3.1 um sink at 25 uA made the copies about 5 % off,
+  and every resistor level shift moved with them (VBCORE sigma 51 mV, 8 samples). Fix: a 100 uA
+  sink of 8 fingers, wider resistors, two-finger LVT replica: sigma 28 mV.
+- **VBIN's replica is the plan's s2d pair device** (nfet_01v8 L 0.15 at 8 uA/um); the balun's
+  common-gate device, whose gate VBIN sets, runs at 6.8 uA/um, so its source sits at 0.36 V (tt)
+  rather than 0.35 V. It works at all three corners; the replica is to follow the balun's device
+  in the next issue.
+
+## Decoder and its co-simulation
+
+- **d_cosim lost output bits.** A decoder output could stay wrong for 50-70 ns, depending on
+  unrelated lines of the deck (6, then 9, of 41 shuffled runs of benches/cosim_smoke.sp). Cause:
+  ngspice's d_cosim keeps the last value sent on each output in memory that it never initialises,
+  so a first change to a value equal to that garbage is never sent. Fix: the decoder, compiled with
+  -DEUCVEC_COSIM for the benches only, drives every output to 1 at 0.5 ns and to 0 at 1 ns, before
+  the first clock edge; 0 of 41 runs, twice. The synthesised decoder has no such block.
+- **A missing build/dec.vvp hangs ngspice** for ten minutes: the Makefile builds it before any
+  bench runs.
+- **A checker that could not fail.** In the control language, v_$pin[row] indexes the variable
+  $pin, so the first smoke check compared whole vectors and passed with the co-simulation dead.
+  Fix: braces (v_{$pin}[r]); each check was shown to fail on a mutated decoder.
+
+## The whole circuit against the plan's first-cut budgets (tt)
+
+- **Power 17.8 mW against the 16 mW budget** (sweep bench, the largest word; the limit is 20 mW).
+  Cause: the balun s2d takes 3.05 mA against the plan's 2.5 (for the NF), the DACs 3.24 mA against
+  3.2, the bias 0.37 mA with IREF, and the buffer 2.4 mA as planned; the remainder is the 100 uA
+  IREF source fed from the bench's supply and the inverters' switching within a word. Open for the
+  next issue (the buffer's current is the first place to look: it drives 200 fF at 1 GHz with 14
+  mS, against 1.3 mS of load).
+- The other budgets hold at tt: RMS phase error 0.67 deg (<= 3), NF 9.4 dB (<= 13), HD3 -53.4 dBc
+  (<= -45), dac_margin_mv > 0 at every corner.
