@@ -4,10 +4,10 @@ eucvec_buf block bench: gain into the next-stage load, supply current
 .include $ROOT/spice/eucvec_buf.spice
 Xdut inp inn outp outn vbn vdd 0 eucvec_buf
 vdd vdd 0 {vdd}
-* bias contract: nfet_01v8 W=12.5 L=0.5 diode at 100 uA gives VBN for 8 uA/um
+* bias contract: the bias block's VBN diode, nfet_01v8 8 x 1.5625 um, L=0.5, at 100 uA (8 uA/um)
 iref vdd vbn 100u
 rref vdd vbn 1Meg
-XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.6 as=3.6 pd=25.6 ps=25.6
+XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=8 mult=8 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
 * core output model: DC at vdd - 0.45 V, 500 ohm a side
 vcm cm 0 {vdd - 0.45}
 vsp sp cm dc 0 ac 0.5

@@ -12,7 +12,7 @@ vbc vbcore 0 1.3
 * VBN from the bias contract's diode: nfet_01v8 12.5/0.5 fed 100 uA (1 Mohm in parallel)
 ibn vdd vbn 100u
 rbn vdd vbn 1meg
-XMBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=8 mult=8 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
 
 * drive: +/-0.5 V EMF through the s2d's output resistances
 vsp sp 0 dc 0 ac 0.5

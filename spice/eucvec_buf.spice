@@ -9,9 +9,11 @@
 * Bulk on VSS (no isolated well): body effect costs about 1 dB, accounted in the budget.
 XMFP VDD INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMFN VDD INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Sinks: the VBN contract (nfet_01v8 L=0.5, 8 uA/um): 1.2 mA / 8 uA/um = 150 um, 10 fingers of 15 um.
-XMSP OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 m=10 mult=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMSN OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 m=10 mult=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* Sinks: the VBN contract (nfet_01v8 L=0.5, 8 uA/um): 1.2 mA / 8 uA/um = 150 um, in fingers of the
+* bias diode's own width (1.5625 um, 96 of them): 15 um fingers ran at 9.75 uA/um against the diode's
+* narrow ones (the kit's narrow-width threshold shift), 2.9 mA for the buffer at tt.
+XMSP OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=96 mult=96 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
+XMSN OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=96 mult=96 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
 * estimated wire load: output straps to the pins
 Cw_outp OUTP VSS 20f
 Cw_outn OUTN VSS 20f

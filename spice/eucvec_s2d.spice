@@ -41,10 +41,11 @@ XRB2 NB G VSS sky130_fd_pr__res_high_po w=0.35 l=20
 * --- MCS: source at VSS, W = 48 x 5.2 = 250 um, L 0.15, 1.82 mA at tt (7.3 uA/um)
 *     (gm/ID nfet_01v8 L0.15 vsb0: gm/ID 15.7 at 6.4 uA/um, Vgs 0.74 V; Vds 0.6 there) -> gm 28 mS = 1.4/Rs
 XMCS OUTN G VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 m=48 mult=48 ad=1.51 as=1.51 pd=10.98 ps=10.98
-* --- MCS bias: 46 uA sink on VBN (nfet_01v8 6.25/0.5, bias contract), pfet 1:1 mirror (L 0.5,
+* --- MCS bias: 46 uA sink on VBN (nfet_01v8 4 x 1.5625/0.5, the bias diode's finger: a 6.25 um
+*     finger ran 13 % high against it, the kit's narrow-width shift; bias contract), pfet 1:1 mirror (L 0.5,
 *     W 4: low current, any size), into a diode nfet_01v8 6.25/0.15 at MCS's density;
 *     MCS / diode = 250 / 6.25 = 40 (the diode at Vds 0.72 V, MCS at 0.98 V: +1 % from gds)
-XMB1 PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=1.81 as=1.81 pd=13.08 ps=13.08
+XMB1 PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=4 mult=4 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
 XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.25 l=0.15 ad=1.81 as=1.81 pd=13.08 ps=13.08

@@ -103,11 +103,18 @@ at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core)
 
 ## The whole circuit against the plan's first-cut budgets (tt)
 
-- **Power 17.8 mW against the 16 mW budget** (sweep bench, the largest word; the limit is 20 mW).
-  Cause: the balun s2d takes 3.05 mA against the plan's 2.5 (for the NF), the DACs 3.24 mA against
-  3.2, the bias 0.37 mA with IREF, and the buffer 2.4 mA as planned; the remainder is the 100 uA
-  IREF source fed from the bench's supply and the inverters' switching within a word. Open for the
-  next issue (the buffer's current is the first place to look: it drives 200 fF at 1 GHz with 14
-  mS, against 1.3 mS of load).
+- **Mirrors of VBN ran 13-22 % high.** In the whole circuit the buffer drew 2.9 mA against 2.4, and
+  the s2d's common-source device 2.06 mA against 1.82 (a scratch operating point of state 0 at tt,
+  with the kit's tt models). Cause: the bias block's VBN diode is 8 fingers of 1.5625 um, while the
+  buffer's sinks had 15 um fingers and the s2d's bias sink one 6.25 um finger; the kit's
+  narrow-width threshold shift makes equal W/L at unequal finger widths unequal mirrors. The block
+  benches had hidden it with a diode of one 12.5 um finger. Fix: every VBN sink in fingers of
+  1.5625 um, and the block benches' VBN diode drawn as the bias block's; the supply current of
+  state 0 fell from 9.85 to 9.08 mA.
+- **Power above the 16 mW budget** (the limit is 20 mW): 17.8 mW in the sweep bench before the
+  mirror fix above (the largest word at tt, including the bench's 100 uA IREF fed from the supply),
+  9.08 mA or 16.3 mW at state 0 after it. Cause: the balun s2d takes 3.1 mA against the plan's 2.5
+  (for the NF), the DACs 3.24 mA against 3.2. Open for the next issue; the figure of record is the
+  sweep bench's in the README.
 - The other budgets hold at tt: RMS phase error 0.67 deg (<= 3), NF 9.4 dB (<= 13), HD3 -53.4 dBc
   (<= -45), dac_margin_mv > 0 at every corner.
