@@ -30,31 +30,32 @@ rtl/eucvec_table.svh its generated table.
 
 ## Results
 
-Every figure below is from the **schematic** (no layout is drawn yet), from one run of
-`signoff run signoff/eucvec.toml` on the circuit and benches of commit a30a10a (2026-12-21), the run that CI makes; the
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
-(ff, 1.98 V, 85 C, low). Mismatch rows use 8 fixed-seed samples. The settling row was added after
-that run; its figures are from `signoff sim signoff/eucvec.toml cross` at each corner.
+Every figure below is from the **schematic** (no layout is drawn yet), from the CI job
+(`bash .ci/run`, which runs `make test` and so `signoff run signoff/eucvec.toml`) on a clean clone
+of commit 9f4fd37 (2026-12-21). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Mismatch rows use 8 fixed-seed
+samples; for them the worst sample is given.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | RMS phase error, 64 states, .ac at 1 GHz (states) | <= 4 deg | 0.67 | 1.57 | 0.73 | met, schematic |
 | RMS phase error with mismatch, 8 samples at tt (states) | <= 4 deg | 0.57-0.78 | | | met, schematic |
 | RMS gain variation, 64 states (states) | <= 0.8 dB | 0.18 | 0.09 | 0.28 | met, schematic |
-| Gain of the weakest state, RFIN pin to output (states) | >= -4 dB | 20.4 | 22.6 | 17.8 | met, schematic |
-| HD3, 200 mVppd, 45 deg state (hd3) | <= -40 dBc | -53.4 | -57.0 | -50.1 | met, schematic |
-| NF at 1 GHz, 50 ohm, worse of 0 and 45 deg (noise) | <= 15 dB | 9.4 | 7.8 | 10.7 | met, schematic |
+| Gain of the weakest state, RFIN pin to output (states) | >= -4 dB | 20.2 | 22.4 | 17.8 | met, schematic |
+| HD3, 200 mVppd, 45 deg state (hd3) | <= -40 dBc | -53.4 | -56.9 | -50.1 | met, schematic |
+| NF at 1 GHz, 50 ohm, worse of 0 and 45 deg (noise) | <= 15 dB | 9.6 | 8.0 | 10.8 | met, schematic |
 | ITEST against in-circuit tail, 8 samples (itest) | <= 2 % | 0.26 | 0.13 | 0.49 | met, schematic |
-| Supply power, largest word (sweep) | <= 20 mW | 17.8 | | | met, schematic |
+| Supply power, largest word (sweep) | <= 20 mW | 16.4 | | | met, schematic |
 | Steps of the 64-word sweep (sweep) | >= 64 | 64 | | | met, schematic |
 | Steps of the crossing words (cross) | >= 8 | 8 | 8 | 8 | met, schematic |
-| Settling to 1 deg after a word's clock edge (cross) | <= 10 ns | 2.5 | 2.6 | 2.4 | met, schematic |
+| Settling to 1 deg after a word's clock edge (cross; project's row) | <= 10 ns | 2.5 | 2.6 | 2.4 | met, schematic |
 | Stretch: RMS phase error | <= 2 deg | 0.67 | 1.57 | 0.73 | met (gates nothing) |
-| Stretch: HD3 | <= -50 dBc | -53.4 | -57.0 | -50.1 | met (gates nothing) |
+| Stretch: HD3 | <= -50 dBc | -53.4 | -56.9 | -50.1 | met (gates nothing) |
 | Model against transistors, logic bench, reset test, flow and slack | | | | | not built: signoff/pending |
 
-The DACs' least Vds - Vdsat over the 64 states (states bench, dac_margin_mv) is 162 mV at tt, 113 mV
-at ss_cold and 131 mV at ff_hot. The decoder's table, T[0..16] = 127 126 121 115 106 97 87 76 65 55
+From the same run: the DACs' least Vds - Vdsat over the 64 states (states bench, dac_margin_mv) is
+162 mV at tt, 113 mV at ss_cold and 131 mV at ff_hot; the longest settling over all 64 word steps
+of the sweep at tt is 3.5 ns. The decoder's table, T[0..16] = 127 126 121 115 106 97 87 76 65 55
 45 36 28 20 12 6 0, was measured at tt by scripts/table.py. What is not met or not built stands in
 signoff/pending, which CI prints; design failures and attempts are in docs/failures.md, and the
 plan's review findings with the runs that answer them in docs/review.md.
