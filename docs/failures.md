@@ -78,14 +78,14 @@ at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core)
   VCAS resistor; 162 / 113 / 131 mV in the whole circuit (states bench).
 - **VBCORE's replica copy runs short at ss_cold.** Its PMOS copy has 0.13 V of Vsd there and gives
   81 of 96 uA, so VBCORE is about 30 mV low; the copies were spread over more fingers, and the rest
-  is taken up in the replica's resistor. Open for the next issue.
+  is taken up in the replica's resistor. Still open.
 - **Bias levels moved with mismatch.** A single 3.1 um sink at 25 uA made the copies about 5 % off,
   and every resistor level shift moved with them (VBCORE sigma 51 mV, 8 samples). Fix: a 100 uA
   sink of 8 fingers, wider resistors, two-finger LVT replica: sigma 28 mV.
 - **VBIN's replica is the plan's s2d pair device** (nfet_01v8 L 0.15 at 8 uA/um); the balun's
   common-gate device, whose gate VBIN sets, runs at 6.8 uA/um, so its source sits at 0.36 V (tt)
-  rather than 0.35 V. It works at all three corners; the replica is to follow the balun's device
-  in the next issue.
+  rather than 0.35 V. It works at all three corners; moving the replica to the balun's device is
+  still open.
 
 ## Decoder and its co-simulation
 
@@ -114,7 +114,7 @@ at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core)
 - **Power above the 16 mW budget** (the limit is 20 mW): 17.8 mW in the sweep bench before the
   mirror fix above (the largest word at tt, including the bench's 100 uA IREF fed from the supply),
   9.08 mA or 16.3 mW at state 0 after it. Cause: the balun s2d takes 3.1 mA against the plan's 2.5
-  (for the NF), the DACs 3.24 mA against 3.2. Open for the next issue; the figure of record is the
+  (for the NF), the DACs 3.24 mA against 3.2. Open; the figure of record is the
   sweep bench's in the README.
 - The other budgets hold at tt: RMS phase error 0.67 deg (<= 3), NF 9.4 dB (<= 13), HD3 -53.4 dBc
   (<= -45), dac_margin_mv > 0 at every corner.
