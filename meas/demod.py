@@ -15,6 +15,7 @@ usage: python3 -m meas.demod FILE --words sweep|cross|LIST --t0-ns T0 [--word-ns
 FILE: header 'time vout vin psup', uniformly spaced samples (ngspice linearize), SI units.
 """
 import argparse
+import bisect
 import cmath
 import math
 
@@ -26,8 +27,10 @@ AMPLITUDE_DB = 3.0
 
 
 def tone(times, values, freq, start, stop):
-    """Complex amplitude at freq over [start, stop): whole cycles of uniform samples."""
-    chosen = [(t, v) for t, v in zip(times, values) if start - 1e-15 <= t < stop - 1e-15]
+    """Complex amplitude at freq over [start, stop): whole cycles of uniform samples.
+    times must rise (ngspice's linearized data do); the window is found by bisection."""
+    low, high = bisect.bisect_left(times, start - 1e-15), bisect.bisect_left(times, stop - 1e-15)
+    chosen = list(zip(times[low:high], values[low:high]))
     if len(chosen) < 8:
         raise MeasureError(f"only {len(chosen)} samples in the window {start:.4g}..{stop:.4g} s")
     steps = {round((b[0] - a[0]) * 1e15) for a, b in zip(chosen, chosen[1:])}
@@ -54,6 +57,8 @@ def words_of(text):
 
 def analyse(rows, words, t0, word_time, window, freq):
     times = [row[0] for row in rows]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("the sample times do not rise")
     end = t0 + len(words) * word_time
     if times[-1] < end - 1e-12:
         raise MeasureError(f"the data end at {times[-1]:.4g} s, before the last word's end {end:.4g} s")

@@ -21,6 +21,8 @@ def hd3(rows, freq, start, cycles):
     if rows[-1][0] < stop - 1e-12:
         raise MeasureError(f"the data end at {rows[-1][0]:.4g} s, before the window's end {stop:.4g} s")
     times, values = [row[0] for row in rows], [row[1] for row in rows]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("the sample times do not rise")
     first = tone(times, values, freq, start, stop)
     third = tone(times, values, 3 * freq, start, stop)
     if abs(first) == 0:

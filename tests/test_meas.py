@@ -163,6 +163,9 @@ def test_demod_refuses_short_or_uneven_data():
         demod.tone([r[0] for r in rows], [r[1] for r in rows], 1e9, 5e-9, 12.5e-9)
     with pytest.raises(MeasureError):
         demod.words_of("0,99")
+    shuffled = rows[:500] + rows[501:1000] + [rows[500]] + rows[1000:]
+    with pytest.raises(MeasureError):
+        demod.analyse(shuffled, [0, 1], 2e-9, 20e-9, 8e-9, 1e9)
 
 
 # ---- HD3 ---------------------------------------------------------------------------------------
