@@ -43,6 +43,14 @@ def tone(times, values, freq, start, stop):
     return 2 * total / len(chosen)
 
 
+def sample_times(rows):
+    """The first column, which must rise (tone finds its windows by bisection)."""
+    times = [row[0] for row in rows]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("the sample times do not rise")
+    return times
+
+
 def words_of(text):
     if text in SEQUENCES:
         return SEQUENCES[text]
@@ -56,17 +64,15 @@ def words_of(text):
 
 
 def analyse(rows, words, t0, word_time, window, freq):
-    times = [row[0] for row in rows]
-    if any(b <= a for a, b in zip(times, times[1:])):
-        raise MeasureError("the sample times do not rise")
+    times, vout, vin = sample_times(rows), [row[1] for row in rows], [row[2] for row in rows]
     end = t0 + len(words) * word_time
     if times[-1] < end - 1e-12:
         raise MeasureError(f"the data end at {times[-1]:.4g} s, before the last word's end {end:.4g} s")
     phases, amplitudes = [], []
     for i in range(len(words)):
         stop = t0 + (i + 1) * word_time
-        out = tone(times, [row[1] for row in rows], freq, stop - window, stop)
-        ref = tone(times, [row[2] for row in rows], freq, stop - window, stop)
+        out = tone(times, vout, freq, stop - window, stop)
+        ref = tone(times, vin, freq, stop - window, stop)
         if abs(ref) == 0 or abs(out) == 0:
             raise MeasureError(f"word {i}: no signal")
         phases.append(math.degrees(cmath.phase(out / ref)))
@@ -89,7 +95,7 @@ def steps_ok(words, phases, amplitudes):
 
 def settling(rows, words, phases, t0, word_time, freq, load, tolerance, step=0.1e-9):
     """The longest settling time, in s, over words 1.. (word 0 starts from reset)."""
-    times, vout, vin = [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
+    times, vout, vin = sample_times(rows), [row[1] for row in rows], [row[2] for row in rows]
     cycle = 1 / freq
     worst = 0.0
     for i in range(1, len(words)):

@@ -11,7 +11,7 @@ import argparse
 import math
 
 from . import MeasureError, emit, main_guard, read_table
-from .demod import tone
+from .demod import sample_times, tone
 
 
 def hd3(rows, freq, start, cycles):
@@ -20,9 +20,7 @@ def hd3(rows, freq, start, cycles):
     stop = start + cycles / freq
     if rows[-1][0] < stop - 1e-12:
         raise MeasureError(f"the data end at {rows[-1][0]:.4g} s, before the window's end {stop:.4g} s")
-    times, values = [row[0] for row in rows], [row[1] for row in rows]
-    if any(b <= a for a, b in zip(times, times[1:])):
-        raise MeasureError("the sample times do not rise")
+    times, values = sample_times(rows), [row[1] for row in rows]
     first = tone(times, values, freq, start, stop)
     third = tone(times, values, 3 * freq, start, stop)
     if abs(first) == 0:

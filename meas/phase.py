@@ -52,10 +52,11 @@ def figures(rows):
     ks = [int(row[0]) for row in rows]
     if ks != list(range(STATES)):
         raise MeasureError(f"states are not 0..{STATES - 1} in order")
-    phases, gains, margins = [row[1] for row in rows], [row[2] for row in rows], [row[3] for row in rows]
+    errors = phase_errors([row[1] for row in rows])
+    gains, margins = [row[2] for row in rows], [row[3] for row in rows]
     return {
-        "phase_rms_deg": rms(phase_errors(phases)),
-        "phase_err_max_deg": max(abs(e) for e in phase_errors(phases)),
+        "phase_rms_deg": rms(errors),
+        "phase_err_max_deg": max(abs(e) for e in errors),
         "gain_var_rms_db": gain_variation(gains),
         "gain_min_db": min(gains),
         "dac_margin_mv": min(margins),

@@ -62,3 +62,19 @@ def test_itest_pairs_put_each_code_on_its_axis():
         assert tm == 0 and (ci, cq)[axis] == t[j]
         k2, tm2, tsel2, ci2, cq2, *routes2 = rows[test]
         assert (k2, tm2, tsel2) == (k, 1, axis) and (ci2, cq2) == (ci, cq)
+
+
+def test_parse_gm_reads_the_sweep_and_refuses_garbled_files(tmp_path):
+    from meas import MeasureError
+
+    path = tmp_path / "gm.txt"
+    path.write_text("code gm\n" + "".join(f"{c} {c * 1e-4}\n" for c in range(128)))
+    assert table.parse_gm(path)[100] == pytest.approx(1e-2)
+    path.write_text("code gm\n" + "".join(f"{c} {c * 1e-4}\n" for c in reversed(range(128))))
+    with pytest.raises(MeasureError):
+        table.parse_gm(path)
+    path.write_text("code gain\n" + "".join(f"{c} {c * 1e-4}\n" for c in range(128)))
+    with pytest.raises(MeasureError):
+        table.parse_gm(path)
+    with pytest.raises(MeasureError):
+        table.parse_gm(tmp_path / "absent.txt")
