@@ -15,8 +15,10 @@ all: build states
 
 build: gmid gen dec
 
-gmid: build/gmid/.done
-build/gmid/.done: scripts/gmid.py
+# gm/ID tables for sizing (build output, not committed: no script or bench reads them). The stamp's
+# name changed when the tables left the repository, so a tree that had them rebuilds them.
+gmid: build/gmid/.built
+build/gmid/.built: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py --out build/gmid
 	touch $@
 

@@ -1,7 +1,11 @@
 * blk_vm: eucvec_bias + eucvec_vm + eucvec_buf; .ac at 1 GHz and DC test-mode check
+* It reads no device inside the core (a drawn core's devices are renumbered): the DAC margin from the
+* core's labelled nets against the Vdsat of the bench's copies of the DAC bits
+* (benches/eucvec_dac_replica.inc), the pairs' gm at the core's ports (holds on its outputs, below).
 .include $ROOT/spice/eucvec_bias.spice
 .include $ROOT/spice/eucvec_vm.spice
 .include $ROOT/spice/eucvec_buf.spice
+.include $ROOT/benches/eucvec_dac_replica.inc
 vdd vdd 0 {vdd}
 * VDDC: the same rail, its own source so the core's tail current can be read
 vddc vddc 0 {vdd}
@@ -51,13 +55,35 @@ xbuf coutp coutn outp outn vbn vdd vss eucvec_buf
 clp outp 0 200f
 cln outn 0 200f
 rlo outp outn 5k
-.save ip im qp qm coutp coutn vdd vbcore xvm.dac_i xvm.ti_p xvm.ic6 vddc#branch vitest#branch vdd#branch
+* the holds for gm at the ports: a DC source on each core output behind a resistor, open (1e12 ohm)
+* except while the gm is measured; then set to the output's own level and closed (1 mohm)
+rhp coutp hp 1e12
+vhp hp 0 dc 0
+rhn coutn hn 1e12
+vhn hn 0 dc 0
+* the copies of the DAC bits, I then Q, 2^b units each
+xrepi0 xvm.is0 xvm.ic0 vbn vcas vss eucvec_dac_replica units=1
+xrepi1 xvm.is1 xvm.ic1 vbn vcas vss eucvec_dac_replica units=2
+xrepi2 xvm.is2 xvm.ic2 vbn vcas vss eucvec_dac_replica units=4
+xrepi3 xvm.is3 xvm.ic3 vbn vcas vss eucvec_dac_replica units=8
+xrepi4 xvm.is4 xvm.ic4 vbn vcas vss eucvec_dac_replica units=16
+xrepi5 xvm.is5 xvm.ic5 vbn vcas vss eucvec_dac_replica units=32
+xrepi6 xvm.is6 xvm.ic6 vbn vcas vss eucvec_dac_replica units=64
+xrepq0 xvm.qs0 xvm.qc0 vbn vcas vss eucvec_dac_replica units=1
+xrepq1 xvm.qs1 xvm.qc1 vbn vcas vss eucvec_dac_replica units=2
+xrepq2 xvm.qs2 xvm.qc2 vbn vcas vss eucvec_dac_replica units=4
+xrepq3 xvm.qs3 xvm.qc3 vbn vcas vss eucvec_dac_replica units=8
+xrepq4 xvm.qs4 xvm.qc4 vbn vcas vss eucvec_dac_replica units=16
+xrepq5 xvm.qs5 xvm.qc5 vbn vcas vss eucvec_dac_replica units=32
+xrepq6 xvm.qs6 xvm.qc6 vbn vcas vss eucvec_dac_replica units=64
+.save ip im qp qm coutp coutn vdd vss vbcore xvm.dac_i xvm.ti_p vddc#branch vitest#branch vdd#branch
++ vhp#branch vhn#branch
++ xvm.is0 xvm.ic0 xvm.is1 xvm.ic1 xvm.is2 xvm.ic2 xvm.is3 xvm.ic3 xvm.is4 xvm.ic4 xvm.is5 xvm.ic5 xvm.is6 xvm.ic6
++ xvm.qs0 xvm.qc0 xvm.qs1 xvm.qc1 xvm.qs2 xvm.qc2 xvm.qs3 xvm.qc3 xvm.qs4 xvm.qc4 xvm.qs5 xvm.qc5 xvm.qs6 xvm.qc6
 .control
 * scalars carried across analyses are ngspice variables (each analysis makes a new plot)
-* device-parameter suffixes, so a loop can name the bits' instances
-set pvds = ".msky130_fd_pr__nfet_01v8[vds]"
+* Vdsat of a copy's unit or cascode: @m.xrep<axis><b>.xmu$pvdsat, .xmc$pvdsat
 set pvdsat = ".msky130_fd_pr__nfet_01v8[vdsat]"
-set pgm = ".msky130_fd_pr__nfet_01v8_lvt[gm]"
 op
 let vh = v(vdd)
 set vh = "$&vh"
@@ -79,25 +105,21 @@ let dac_i_v = v(xvm.dac_i)
 let tail_v = v(xvm.ti_p)
 let vbc = v(vbcore)
 let outdc = v(coutp)
-* dac_margin_mv: least Vds - Vdsat over the DAC's saturated devices (units XMU, cascodes XMC) of every
-* bit, here and in the 45 deg state; the steering and route switches work in triode, and their drops
-* print as steer_mv (MSB) and route_mv
+* dac_margin_mv: least Vds - Vdsat over the DAC's saturated devices (units, cascodes) of every bit,
+* here and in the 45 deg state: Vds from the nets (unit v(is<b>), cascode v(ic<b>) - v(is<b>)), Vdsat
+* from the bit's copy; the steering and route switches work in triode, and their drops print as
+* steer_mv (MSB) and route_mv
 let marg_min = $mmin
 foreach b 6 5 4 3 2 1 0
-  let mu = @m.xvm.xmui$b$pvds - @m.xvm.xmui$b$pvdsat
-  let mc = @m.xvm.xmci$b$pvds - @m.xvm.xmci$b$pvdsat
-  if mu < marg_min
-    let marg_min = mu
-  end
-  if mc < marg_min
-    let marg_min = mc
-  end
+  let mu = v(xvm.is$b) - v(vss) - @m.xrepi{$b}.xmu$pvdsat
+  let mc = v(xvm.ic$b) - v(xvm.is$b) - @m.xrepi{$b}.xmc$pvdsat
+  let marg_min = min(marg_min, min(mu, mc))
 end
 set mmin = "$&marg_min"
-let unit_vds = @m.xvm.xmui6.msky130_fd_pr__nfet_01v8[vds]
-let unit_vdsat = @m.xvm.xmui6.msky130_fd_pr__nfet_01v8[vdsat]
-let cas_vds = @m.xvm.xmci6.msky130_fd_pr__nfet_01v8[vds]
-let cas_vdsat = @m.xvm.xmci6.msky130_fd_pr__nfet_01v8[vdsat]
+let unit_vds = v(xvm.is6) - v(vss)
+let unit_vdsat = @m.xrepi6.xmu$pvdsat
+let cas_vds = v(xvm.ic6) - v(xvm.is6)
+let cas_vdsat = @m.xrepi6.xmc$pvdsat
 let steer_mv = (v(xvm.dac_i) - v(xvm.ic6))*1e3
 let route_mv = (v(xvm.ti_p) - v(xvm.dac_i))*1e3
 print vbc tail_v dac_i_v outdc unit_vds unit_vdsat cas_vds cas_vdsat steer_mv route_mv
@@ -156,9 +178,12 @@ alter veqt dc = 0
 alter veqp dc = $vh
 
 * ---------- I-axis law against code (Q at code 0), I drive only ----------
-* gm_ms: transconductance of one side of the I+ pair (its differential gm) at the operating point;
-* gain: OUTP-OUTN over IP-IM at 1 GHz with this pair alone on the loads, so it also carries the pair's
-* own output conductance (the other axis adds its own in a real state): build the table from gm.
+* gm_ms: the I axis's transconductance at the core's ports, as scripts/table.py measures it: with
+* each core output held at its own level by a DC source, Re(i(vhp) - i(vhn)) / v(ip,im) at 1 MHz,
+* each i the AC current that a hold takes from its output (one side's gm for a matched pair);
+* gain: OUTP-OUTN over IP-IM at 1 GHz with this pair alone on the loads and the holds open, so it also
+* carries the pair's own output conductance (the other axis adds its own in a real state): build
+* the table from gm.
 alter vaqp ac = 0
 alter vaqm ac = 0
 alter vaip ac = 0.5
@@ -166,7 +191,7 @@ alter vaim ac = 0.5
 foreach b 6 5 4 3 2 1 0
   alter vcq$b dc = 0
 end
-foreach code 127 112 96 90 80 66 64 48 32 16 8 0
+foreach code 127 112 96 90 80 65 64 48 32 16 8 0
   let c = $code
   foreach b 6 5 4 3 2 1 0
     let w = floor(c/2^$b)
@@ -176,17 +201,33 @@ foreach code 127 112 96 90 80 66 64 48 32 16 8 0
   op
   let itot = -i(vddc)*1e3
   set it = "$&itot"
+  let vp = v(coutp)
+  let vn = v(coutn)
+  alter vhp dc = vp
+  alter vhn dc = vn
   ac lin 1 1e9 1e9
-  let gm_ms_c$code = @m.xvm.xmip1$pgm*1e3
   let gain_c$code = mag(v(coutp,coutn)/v(ip,im))
   let phase_c$code = 180/pi*cph(v(coutp,coutn)/v(ip,im)) - $phi
   let icore_ma_c$code = $it
-  print gm_ms_c$code gain_c$code phase_c$code icore_ma_c$code
+  print gain_c$code phase_c$code icore_ma_c$code
+  alter rhp = 1e-3
+  alter rhn = 1e-3
+  op
+  let ihold = max(abs(i(vhp)), abs(i(vhn)))
+  if ihold > 1e-7
+    echo "Error: blk_vm: the holds draw $&ihold A at code $code: they moved the operating point"
+    quit 1
+  end
+  ac lin 1 1e6 1e6
+  let gm_ms_c$code = real((i(vhp) - i(vhn))/(v(ip) - v(im)))*1e3
+  print gm_ms_c$code
+  alter rhp = 1e12
+  alter rhn = 1e12
 end
 
-* ---------- 45 deg-like state: CI = CQ = 66, I and Q driven in quadrature ----------
-* 66 is the code whose gm is cos 45 of full scale at tt (gm_ms_c64 and gm_ms_c80 above)
-let c = 66
+* ---------- 45 deg-like state: CI = CQ = 65, I and Q driven in quadrature ----------
+* 65 is T[8], the code whose gm at the ports is nearest cos 45 of full scale at tt (gm_ms_c65 above)
+let c = 65
 foreach b 6 5 4 3 2 1 0
   let w = floor(c/2^$b)
   let c = c - w*2^$b
@@ -196,22 +237,11 @@ end
 op
 let marg_min = $mmin
 foreach b 6 5 4 3 2 1 0
-  let mu = @m.xvm.xmui$b$pvds - @m.xvm.xmui$b$pvdsat
-  let mc = @m.xvm.xmci$b$pvds - @m.xvm.xmci$b$pvdsat
-  let muq = @m.xvm.xmuq$b$pvds - @m.xvm.xmuq$b$pvdsat
-  let mcq = @m.xvm.xmcq$b$pvds - @m.xvm.xmcq$b$pvdsat
-  if mu < marg_min
-    let marg_min = mu
-  end
-  if mc < marg_min
-    let marg_min = mc
-  end
-  if muq < marg_min
-    let marg_min = muq
-  end
-  if mcq < marg_min
-    let marg_min = mcq
-  end
+  let mu = v(xvm.is$b) - v(vss) - @m.xrepi{$b}.xmu$pvdsat
+  let mc = v(xvm.ic$b) - v(xvm.is$b) - @m.xrepi{$b}.xmc$pvdsat
+  let muq = v(xvm.qs$b) - v(vss) - @m.xrepq{$b}.xmu$pvdsat
+  let mcq = v(xvm.qc$b) - v(xvm.qs$b) - @m.xrepq{$b}.xmc$pvdsat
+  let marg_min = min(marg_min, min(min(mu, mc), min(muq, mcq)))
 end
 let dac_margin_mv = marg_min*1e3
 print dac_margin_mv

@@ -5,7 +5,7 @@
 * EUCVEC_COSIM is needed: d_cosim leaves its record of each output's last sent value
 * uninitialised, so a first change to a value equal to that garbage is never sent and the pin
 * stays wrong until the bit next changes (seen here without it: 6, then 9, of 41 heap-shuffled
-* runs of cosim_smoke.sp held CQ2 at 0 for 50-70 ns). The define makes the RTL drive every
+* runs of a smoke deck of the decoder alone held CQ2 at 0 for 50-70 ns). The define makes the RTL drive every
 * output 1 at 0.5 ns and 0 at 1 ns, which sets the record (0 of 41 runs, twice); the pins then
 * read vdd/2 (X) until the first rising CLK edge loads state 0.
 * Inputs: adc_bridges, one threshold at vdd/2 above VSSD, 10 ps delay on each (equal delays keep

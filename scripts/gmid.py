@@ -6,7 +6,8 @@ build/gmid/DEVICE_L<l>_vsb<v>.csv with one row a bias point:
   vgs (V), id_um (A per um of width), gm_id (1/V), gm_gds, cgg_um (F per um), ft_ghz, vdsat (V), vth (V)
 All magnitudes are for the device's own polarity (a PFET's vgs is Vsg). The pairs of the
 vector-sum core sit at a source-body voltage of 0.4-0.6 V (their tails ride on the DAC stack),
-so the LVT table is taken at those voltages too.
+so the LVT table is taken at those voltages too. The tables are build output (make gmid), not
+committed: the netlists' sizing comments name the table that each figure comes from.
 
 usage: gmid.py [--corner tt] [--out build/gmid]
 """

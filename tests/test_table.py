@@ -78,3 +78,70 @@ def test_parse_gm_reads_the_sweep_and_refuses_garbled_files(tmp_path):
         table.parse_gm(path)
     with pytest.raises(MeasureError):
         table.parse_gm(tmp_path / "absent.txt")
+
+
+# ---- the transconductance at the ports (table.HOLDS, table.MEASURE_GM) on a known transconductor ----
+
+def port_gm(tmp_path, pull_outn, pull_outp, hold_error=None):
+    """Run MEASURE_GM on two VCCS of known transconductance: pull_outn (S) draws current out of the
+    OUTN node (cop/con are the core's outputs) per volt of IP-IM, as the I+ pair's IP side does;
+    pull_outp likewise from OUTP. A 1 pF capacitor from IP to OUTN adds a capacitive current that
+    must not count. hold_error offsets the OUTP hold (volts). Returns (g, ngspice's output)."""
+    import shutil
+    import subprocess
+
+    assert shutil.which("ngspice"), "ngspice is not on this machine"
+    lines = table.MEASURE_GM
+    if hold_error is not None:
+        assert "  alter vhp dc = vp\n" in lines
+        lines = lines.replace("  alter vhp dc = vp\n", f"  alter vhp dc = vp + {hold_error}\n")
+    out = tmp_path / "g.txt"
+    deck = f"""* a known transconductor for the port gm lines
+vdd vdd 0 1.8
+vb vb 0 0.9
+vip ip vb dc 0 ac 0.5
+vim im vb dc 0 ac -0.5
+rlp vdd cop 500
+rln vdd con 500
+ibp cop 0 0.8m
+ibn con 0 0.8m
+gn con 0 ip im {pull_outn}
+gp cop 0 ip im {pull_outp}
+cf ip con 1p
+{table.HOLDS}
+.control
+set num_threads=1
+{lines}
+echo "gm $&g" > {out}
+.endc
+.end
+"""
+    (tmp_path / "g.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "g.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    text = done.stdout + done.stderr
+    if not out.exists():
+        return None, text
+    return float(out.read_text().split()[1]), text
+
+
+def test_port_gm_known_pair(tmp_path):
+    # a matched pair of 4 mS a side: each side steers gm/2 per volt of IP-IM
+    g, text = port_gm(tmp_path, 2e-3, -2e-3)
+    assert "rror" not in text
+    assert g == pytest.approx(4e-3, rel=1e-4)
+
+
+def test_port_gm_counts_both_outputs_and_its_sign(tmp_path):
+    # unequal sides: a reading of one output alone would give 3 or 1 mS
+    g, _ = port_gm(tmp_path, 3e-3, -1e-3)
+    assert g == pytest.approx(4e-3, rel=1e-4)
+    # drains crossed (the I- pair's way): the sign turns, and pick() refuses a negative gm
+    g, _ = port_gm(tmp_path, -2e-3, 2e-3)
+    assert g == pytest.approx(-4e-3, rel=1e-4)
+    with pytest.raises(ValueError):
+        table.pick([g] * 128)
+
+
+def test_port_gm_refuses_a_hold_off_its_level(tmp_path):
+    g, text = port_gm(tmp_path, 2e-3, -2e-3, hold_error=0.01)
+    assert g is None and "Error: gm at the ports: the holds draw" in text

@@ -90,9 +90,11 @@ at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core)
 ## Decoder and its co-simulation
 
 - **d_cosim lost output bits.** A decoder output could stay wrong for 50-70 ns, depending on
-  unrelated lines of the deck (6, then 9, of 41 shuffled runs of benches/cosim_smoke.sp). Cause:
-  ngspice's d_cosim keeps the last value sent on each output in memory that it never initialises,
-  so a first change to a value equal to that garbage is never sent. Fix: the decoder, compiled with
+  unrelated lines of the deck (6, then 9, of 41 shuffled runs of a smoke deck of the decoder alone,
+  since removed: no configuration ran it, and sweep and cross drive the core through the same
+  hook-up at every corner). Cause: ngspice's d_cosim keeps the last value sent on each output in
+  memory that it never initialises, so a first change to a value equal to that garbage is never
+  sent. Fix: the decoder, compiled with
   -DEUCVEC_COSIM for the benches only, drives every output to 1 at 0.5 ns and to 0 at 1 ns, before
   the first clock edge; 0 of 41 runs, twice. The synthesised decoder has no such block.
 - **A missing build/dec.vvp hangs ngspice** for ten minutes: the Makefile builds it before any
@@ -118,3 +120,50 @@ at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core)
   sweep bench's in the README.
 - The other budgets hold at tt: RMS phase error 0.67 deg (<= 3), NF 9.4 dB (<= 13), HD3 -53.4 dBc
   (<= -45), dac_margin_mv > 0 at every corner.
+
+## Benches that looked inside the core; the table from the ports
+
+Figures here are from `signoff sim signoff/eucvec.toml BENCH --corner tt,ss_cold,ff_hot -j 2` on
+the schematic (`--samples 0` unless a line gives samples); the table sweep is scripts/table.py at tt.
+
+- **Device probes in decks that must run on the drawn core.** states printed dac_margin_mv from
+  @m.xdut.xvm.xmu*/xmc*[vds] and [vdsat], and blk_vm and the table sweep read the I+ pair's [gm].
+  Cause: the extracted netlist renumbers the core's devices, so each probe stops its deck. Fix:
+  Vds from the core's labelled nets (is<b>/qs<b>, ic<b>/qc<b>) and Vdsat from the bench's own copy
+  of each DAC bit (benches/eucvec_dac_replica.inc: unit and cascode of the bit's size, their
+  terminals copied from the core's nets by E sources that draw nothing); gm at the core's ports
+  (below). A copy of the decks' netlists with all 164 of the core's instances (devices and wire
+  loads) renamed gave the same figures (states and blk_vm at tt, run by hand with ngspice), and
+  tests/test_benches.py fails on any @m probe through an instance of a listed cell.
+- **The copies' margin is 0.9-1.1 mV above the probes'.** 163.2 / 113.9 / 131.8 mV against 162.3 /
+  113.1 / 130.8 at tt / ss_cold / ff_hot, with the copies' Vdsat equal to the core's to the last
+  digit. Cause: the model's own [vds] lies inside its source and drain diffusion resistance, the
+  nets outside it. Left so: the nets are what a drawn core offers. With mismatch the copy draws its
+  own spread: two tt samples differed from the probes by 6 and 7 mV.
+- **The table from the device's gm parameter.** At the ports (each core output held at its own
+  level by a DC source, IP-IM driven at 1 MHz, the AC current steered between the holds per volt)
+  the I axis's full-scale gm is 8.10 mS against the model's 8.32 mS, and the law bends less, so 8
+  of the 17 codes fell by one: T = 127 126 121 114 106 96 86 75 65 54 45 35 27 19 12 6 0 (from
+  127 126 121 115 106 97 87 76 65 55 45 36 28 20 12 6 0). Cause: the kit's [gm] is the intrinsic
+  device's; the model's source diffusion resistance (its rsh times nrs, about 2.7 ohm a side here)
+  degenerates the pair, more at high current. The ports' figure is the one that the vector sum
+  sees. With the new table (make generated): phase_rms_deg 0.546 / 1.335 / 0.905 (from 0.671 /
+  1.570 / 0.727), gain_var_rms_db 0.197 / 0.100 / 0.296 (from 0.184 / 0.089 / 0.281), gain_min_db
+  20.2 / 22.4 / 17.8; with 8 mismatch samples a corner, phase_rms_deg at most 1.471 (from 1.733),
+  both at ss_cold; itest at tt, 8 samples, at most 0.261 %, as before. ff_hot moved the wrong way
+  by 0.18 deg: one table at tt serves every corner.
+- **A value lost between analyses, silently.** In a scratch comparison of the two gm figures, a
+  value computed after an op was echoed after two .ac runs: $& found no vector, the echo printed
+  nothing for it and the next columns slid under the wrong headings, with no failure. Cause: each
+  analysis makes a new plot, and a let-vector of an earlier plot is not found from a later one.
+  Fix: carry such values in set variables (blk_vm does), or use them before the next analysis
+  (the table sweep sets its holds from the op's vectors before any .ac).
+- **@m names built in a loop.** @m.xrepi$b.xmu... read as the variable "b.xmu", and states stopped
+  at state 0 with "no such device m.xrepi.msky130_fd_pr__nfet_01v8". Fix: braces, @m.xrepi{$b}.xmu.
+- **blk_vm's 45 deg state ran at code 66,** which its comment called the cos 45 code at tt; it was
+  not so by either gm (the table's T[8] is 65 with both). Fix: code 65, and 65 in its law sweep.
+- **Repairs.** A d_cosim smoke deck of the decoder alone was run by no configuration: removed
+  (sweep and cross drive the core through the same hook-up at every corner; tests/test_decoder.py
+  holds the RTL to the vectors). The gm/ID tables were committed inside the ignored build/ folder
+  and rewritten by every build: no script, bench or test reads them, so they are build output now
+  and not committed; the Makefile's stamp was renamed so that a tree that loses them builds them.
