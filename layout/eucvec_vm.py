@@ -1,0 +1,669 @@
+#!/usr/bin/env python3
+"""eucvec_vm, the vector-sum core, drawn with gdstk: writes build/gds/eucvec_vm.gds.
+
+usage: eucvec_vm.py [--out build/gds/eucvec_vm.gds]
+"""
+import argparse
+import math
+from pathlib import Path
+
+import gdstk
+
+GRID = 0.005
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "polyres": (66, 13), "rpm": (86, 20),
+}
+LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+class Cell:
+    """A gdstk cell with snapped rectangles and labels."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            raise ValueError(f"empty {layer} rectangle at {x0},{y0}")
+        lay, dt = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=lay, datatype=dt))
+
+    def label(self, layer, text, x, y):
+        lay, dt = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=dt))
+
+
+class Half:
+    """One half of the DAC edge, drawn in u (distance from the core's centre line xc): the I half
+    lies left of the line (x = xc - u), the Q half is its mirror image (x = xc + u)."""
+
+    def __init__(self, c, xc, side):
+        self.c, self.xc, self.s = c, xc, (-1 if side == "i" else 1)
+
+    def x(self, u):
+        return self.xc + self.s * u
+
+    def rect(self, layer, u0, y0, u1, y1):
+        self.c.rect(layer, self.x(u0), y0, self.x(u1), y1)
+
+    def label(self, layer, text, u, y):
+        self.c.label(layer, text, self.x(u), y)
+
+
+# ---- vias and contacts (sizes and enclosures of the kit's rules: licon.*, ct.*, via.*, m2.*) ------
+
+def via1(c, x, y, m1=(0.32, 0.32), m2=(0.32, 0.32)):
+    """m1-m2 via at (x, y): a 0.15 cut, pads of m1 and m2 of (width, height) around it. Each metal
+    covers the cut by 0.055 and by 0.085 on one of two adjacent sides (via.4a, via.5a, m2.4, m2.5):
+    (0.26, 0.32) on a vertical 0.26 um m1 strip, (0.32, 0.26) on a horizontal m2 line."""
+    c.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    c.rect("m1", x - m1[0] / 2, y - m1[1] / 2, x + m1[0] / 2, y + m1[1] / 2)
+    c.rect("m2", x - m2[0] / 2, y - m2[1] / 2, x + m2[0] / 2, y + m2[1] / 2)
+
+
+def via2(c, x, y, m2=(0.37, 0.28), m3=(0.5, 0.5)):
+    """m2-m3 via: a 0.2 cut; m2 covers it by 0.04, and by 0.085 along a horizontal line (0.37 x 0.28);
+    m3 by 0.065 (0.5 square by default: m3's least area is 0.24 um2)."""
+    c.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    c.rect("m2", x - m2[0] / 2, y - m2[1] / 2, x + m2[0] / 2, y + m2[1] / 2)
+    c.rect("m3", x - m3[0] / 2, y - m3[1] / 2, x + m3[0] / 2, y + m3[1] / 2)
+
+
+def via3(c, x, y):
+    """m3-m4 via: 0.2 cut, m3 and m4 0.5 square."""
+    c.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    c.rect("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    c.rect("m4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def hline(c, layer, x0, x1, y, w):
+    c.rect(layer, x0, y - w / 2, x1, y + w / 2)
+
+
+def vline(c, layer, x, y0, y1, w):
+    c.rect(layer, x - w / 2, y0, x + w / 2, y1)
+
+
+def stack(c, x, y, top):
+    """vias from m1 up to metal `top` (2, 3 or 4) at (x, y)."""
+    via1(c, x, y)
+    if top >= 3:
+        via2(c, x, y)
+    if top >= 4:
+        via3(c, x, y)
+
+
+def column(y0, y1, size, space, margin):
+    """centres of as many cuts of `size` at `space` as fit in y0..y1 with `margin` at each end."""
+    n = int(math.floor((y1 - y0 - 2 * margin + space) / (size + space) + 1e-9))
+    if n < 1:
+        raise ValueError(f"no cut fits in {y1 - y0:.3f} um")
+    span = n * size + (n - 1) * space
+    start = snap((y0 + y1 - span) / 2 + size / 2)    # on the grid, so each cut keeps its size
+    return [round(start + k * (size + space), 3) for k in range(n)]
+
+
+def sd_contact(c, x, y0, y1, metal=True):
+    """licon column on diffusion y0..y1 at x, li over it, mcon and a 0.26 um m1 strip."""
+    for y in column(y0, y1, 0.17, 0.17, 0.06):
+        c.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    c.rect("li", x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
+    if metal:
+        for y in column(y0, y1, 0.17, 0.19, 0.06):
+            c.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        c.rect("m1", x - 0.13, y0, x + 0.13, y1)
+
+
+def poly_contact_row(c, xs, yb, metal=True):
+    """poly licons at x in xs on a poly bar whose lower edge is yb (bar 0.33 tall): npc, li,
+    and optionally mcon with an m1 bar. Returns the m1 bar's y centre."""
+    yc = yb + 0.165
+    for x in xs:
+        c.rect("licon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+    c.rect("npc", min(xs) - 0.185, yb - 0.02, max(xs) + 0.185, yb + 0.35)
+    c.rect("li", min(xs) - 0.165, yc - 0.085, max(xs) + 0.165, yc + 0.085)
+    if metal:
+        for x in xs:
+            c.rect("mcon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+        half = max(0.145 + (max(xs) - min(xs)) / 2, 0.185)   # m1's least area, 0.083 um2
+        xm = (min(xs) + max(xs)) / 2
+        c.rect("m1", xm - half, yc - 0.115, xm + half, yc + 0.115)
+    return yc
+
+
+# ---- transistors -------------------------------------------------------------------------------
+
+END_SD = 0.29      # end source/drain: licon 0.06 from the diffusion edge and from the gate
+MID_SD = 0.33      # shared source/drain between two gates: licon 0.08 from each gate
+ENDCAP = 0.13      # poly past the diffusion (poly.8)
+BAR_GAP = {"n": 0.11, "lvt": 0.11, "p": 0.155}   # diffusion to a gate bar: its licons 0.19 from
+                   # n diffusion (licon.14) and 0.235 from p diffusion (licon.9 + psdm.5a)
+
+
+class Mos:
+    """A row of nf gates of width w and length l on one diffusion, its lower left corner at x0, y0.
+    kind: 'n', 'lvt' (nfet_01v8_lvt) or 'p' (in an nwell drawn by the caller).
+    bars: {side: [[gate indices], ...]}, side 'top' or 'bottom': a poly bar joining those gates
+    beyond the diffusion, with contacts up to m1 (contact=False: bar only, no contact).
+    sd_metal: the source/drain strips get mcon and m1 (else li only)."""
+
+    def __init__(self, c, x0, y0, w, l, nf, kind="n", bars=None, contact=True, sd_metal=True, mids=None):
+        self.w, self.l, self.nf = w, l, nf
+        self.x0, self.y0, self.y1 = x0, y0, y0 + w
+        mids = mids or {}                 # {k: width} of the shared strip right of gate k (default MID_SD)
+        self.gx = [x0 + END_SD]
+        for k in range(1, nf):
+            self.gx.append(self.gx[-1] + l + mids.get(k - 1, MID_SD))
+        self.x1 = self.gx[-1] + l + END_SD
+        c.rect("diff", x0, y0, self.x1, self.y1)
+        # source/drain strip centres, left to right: nf + 1 of them
+        self.sd = [x0 + 0.145] + [(g + l + h) / 2 for g, h in zip(self.gx, self.gx[1:])] + [self.x1 - 0.145]
+        for x in self.sd:
+            sd_contact(c, x, y0, self.y1, metal=sd_metal)
+        bars = bars or {}
+        self.bar_y = {}
+        reach = {"top": [self.y1 + ENDCAP], "bottom": [y0 - ENDCAP]}
+        lo, hi = {k: y0 - ENDCAP for k in range(nf)}, {k: self.y1 + ENDCAP for k in range(nf)}
+        for side, groups in bars.items():
+            yb = self.y1 + BAR_GAP[kind] if side == "top" else y0 - BAR_GAP[kind] - 0.33
+            for group in groups:
+                gx = [self.gx[k] for k in group]
+                # the bar covers its licons by 0.08 (licon.8a), also over a single short gate
+                c.rect("poly", min(min(gx), min(gx) + l / 2 - 0.165), yb,
+                       max(max(gx) + l, max(gx) + l / 2 + 0.165), yb + 0.33)
+                for k in group:
+                    if side == "top":
+                        hi[k] = yb + 0.33
+                    else:
+                        lo[k] = yb
+                if contact:
+                    self.bar_y[(side, group[0])] = poly_contact_row(c, [g + l / 2 for g in gx], yb)
+        for k, g in enumerate(self.gx):
+            c.rect("poly", g, lo[k], g + l, hi[k])
+        implant = "psdm" if kind == "p" else "nsdm"
+        c.rect(implant, x0 - 0.125, y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        if kind == "lvt":
+            c.rect("lvtn", self.gx[0] - 0.18, y0 - 0.18, self.gx[-1] + l + 0.18, self.y1 + 0.18)
+
+
+def tap_strip(c, x0, y0, x1, y1, kind="p", metal=True):
+    """a substrate (p) or well (n) tap, licons along its length, li, mcon and m1 over it."""
+    c.rect("tap", x0, y0, x1, y1)
+    c.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    horizontal = (x1 - x0) >= (y1 - y0)
+    if horizontal:
+        yc = (y0 + y1) / 2
+        for x in column(x0, x1, 0.17, 0.17, 0.12):
+            c.rect("licon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+        c.rect("li", x0, yc - 0.085, x1, yc + 0.085)
+        if metal:
+            for x in column(x0, x1, 0.17, 0.19, 0.06):
+                c.rect("mcon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+            c.rect("m1", x0, yc - 0.13, x1, yc + 0.13)
+    else:
+        xc = (x0 + x1) / 2
+        for y in column(y0, y1, 0.17, 0.17, 0.12):
+            c.rect("licon", xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
+        c.rect("li", xc - 0.085, y0, xc + 0.085, y1)
+        if metal:
+            for y in column(y0, y1, 0.17, 0.19, 0.06):
+                c.rect("mcon", xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
+            c.rect("m1", xc - 0.13, y0, xc + 0.13, y1)
+
+
+# ---- poly resistor -----------------------------------------------------------------------------
+
+def res_high_po(c, x0, y0, w, l, head=2.16):
+    """res_high_po of body w x l along y, its poly from y0 (the body starts at y0 + head). Each head
+    holds 0.19 x 2.0 licon slots laid along the resistor from the body's edge, li, mcon and m1.
+    Returns the m1 boxes of the bottom and the top terminal."""
+    yb0, yb1 = y0 + head, y0 + head + l
+    y1 = yb1 + head
+    c.rect("poly", x0, y0, x0 + w, y1)
+    c.rect("polyres", x0, yb0, x0 + w, yb1)
+    c.rect("rpm", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y1 + 0.2)
+    c.rect("psdm", x0 - 0.11, y0 - 0.11, x0 + w + 0.11, y1 + 0.11)
+    c.rect("npc", x0 - 0.095, y0 - 0.095, x0 + w + 0.095, y1 + 0.095)
+    boxes = []
+    for s0, s1, far in ((yb0 - 2.0, yb0, y0), (yb1, yb1 + 2.0, y1)):
+        for x in column(x0, x0 + w, 0.19, 0.52, 0.265):
+            c.rect("licon", x - 0.095, s0, x + 0.095, s1)
+        near = s1 + 0.08 if far < s0 else s0 - 0.08          # li 0.08 past the slots toward the body
+        c.rect("li", x0, min(near, far), x0 + w, max(near, far))
+        m0, m1 = (s0 - 0.06, s1 + 0.025) if far < s0 else (s0 - 0.025, s1 + 0.06)
+        for x in column(x0, x0 + w, 0.17, 0.19, 0.08):
+            for y in column(m0, m1, 0.17, 0.19, 0.06):
+                c.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        c.rect("m1", x0 + 0.02, m0, x0 + w - 0.02, m1)
+        boxes.append((x0 + 0.02, m0, x0 + w - 0.02, m1))
+    return boxes
+
+
+# ---- the DAC unit array --------------------------------------------------------------------------
+# 254 unit sources (127 a DAC) and 2 spare sites on a 16 x 16 grid inside a ring of dummies. Rows
+# alternate between the axes as I Q Q I (so both axes have their centroid at the centre), and each
+# bit's sites in row r are those of row 15 - r turned about the centre: a linear gradient cancels
+# within every bit and moves both DACs alike.
+
+UNIT_W, UNIT_L = 1.68, 0.5
+PX, PY = 2.45, 2.3                        # island (two units on one source) and row pitch
+TRACKS = [0.0, 0.42, 0.84, 1.26, 1.68]    # m2 bit lines of a row, above its diffusion's lower edge
+ROW_PATTERN = [6, 5, 6, 4, 6, 5, 6, 3, 6, 5, 6, 4, 6, 5, 6, "s"]   # lower-half rows; s: the special site
+TRUNK_PITCH = 0.8                          # m3 trunks, 0.3 wide, with 0.5 um via2 landings
+TRUNK_U = 17.0                             # the innermost trunk's distance from the centre line
+
+
+def row_axis(r):
+    return "i" if r % 4 in (0, 3) else "q"
+
+
+def unit_sites():
+    """{(r, c): (axis, bit)} over the 16 x 16 sites; bit 'dummy' for the two spare sites."""
+    specials = {}
+    for axis, lower in (("i", [0, 3, 4, 7]), ("q", [1, 2, 5, 6])):
+        for r, bit in zip(lower, [2, 2, 1, 0]):
+            specials[r] = bit
+    sites = {}
+    for r in range(8):
+        for c in range(16):
+            bit = ROW_PATTERN[c]
+            lo = specials[r] if bit == "s" else bit
+            hi = "dummy" if bit == "s" and specials[r] == 0 else lo
+            sites[(r, c)] = (row_axis(r), lo)
+            sites[(15 - r, 15 - c)] = (row_axis(15 - r), hi)
+    return sites
+
+
+def unit_array(c, xa, ya):
+    """The array with its lower left diffusion corner at (xa, ya). Its bit lines end on m3 trunks,
+    I on the left and Q on the right, at u = TRUNK_U + TRUNK_PITCH * bit from the centre line.
+    Returns the centre line, the VBN contact points and the array's outline."""
+    sites = unit_sites()
+    rows, islands = 18, 9
+    top = ya + (rows - 1) * PY + UNIT_W
+    x_right = xa + (islands - 1) * PX + 2 * END_SD + 2 * UNIT_L + MID_SD
+    # the bottom and top tap rows and the VBN bars sit outside the ring
+    y_bar_lo, y_bar_hi = ya - BAR_GAP["n"] - 0.33, top + BAR_GAP["n"]
+    y_tap_lo, y_tap_hi = y_bar_lo - 0.2 - 0.41, y_bar_hi + 0.33 + 0.2
+    x_tap_l, x_tap_r = xa - 0.3 - 0.41, x_right + 0.3
+    gates = []
+    for k in range(islands):
+        for j in range(rows):
+            m = Mos(c, xa + k * PX, ya + j * PY, UNIT_W, UNIT_L, 2)
+            y0 = ya + j * PY
+            for side, d in ((0, m.sd[0]), (1, m.sd[2])):
+                a = 2 * k + side                      # array column, 0 and 17 the ring
+                r, col = j - 1, a - 1
+                site = sites.get((r, col)) if 0 < j < rows - 1 and 0 < a < 17 else None
+                vline(c, "m1", d, y0 - 0.16, y0 + UNIT_W + 0.16, 0.26)
+                if site is None or site[1] == "dummy":
+                    hline(c, "m1", min(d, m.sd[1]), max(d, m.sd[1]), y0 + 0.84, 0.26)   # D to S
+                else:
+                    t = {6: 0, 5: 1, 4: 2, 3: 3}.get(site[1], 4)
+                    via1(c, d, y0 + TRACKS[t], m1=(0.26, 0.32), m2=(0.32, 0.26))
+        gates += m.gx
+        # the source strip of each island, VSS, runs through every row to both tap rows
+        vline(c, "m1", m.sd[1], y_tap_lo, y_tap_hi + 0.41, 0.26)
+    for g in gates:                                   # each column's gate, one poly line, on VBN
+        c.rect("poly", g, y_bar_lo, g + UNIT_L, y_bar_hi + 0.33)
+    vbn = []
+    for yb in (y_bar_lo, y_bar_hi):
+        c.rect("poly", gates[0], yb, gates[-1] + UNIT_L, yb + 0.33)
+        yc = poly_contact_row(c, [g + UNIT_L / 2 for g in gates], yb, metal=False)
+        # li from the bar out past the side taps to an m1 landing on each side
+        for x_end in (x_tap_l - 0.6, x_tap_r + 1.0):
+            hline(c, "li", min(x_end - 0.2, gates[0]), max(x_end + 0.2, gates[-1] + UNIT_L), yc, 0.17)
+            c.rect("mcon", x_end - 0.085, yc - 0.085, x_end + 0.085, yc + 0.085)
+            c.rect("m1", x_end - 0.185, yc - 0.115, x_end + 0.185, yc + 0.115)
+            vbn.append((x_end, yc))
+    for y0 in (y_tap_lo, y_tap_hi):
+        tap_strip(c, x_tap_l, y0, x_tap_r + 0.41, y0 + 0.41)
+    for x0 in (x_tap_l, x_tap_r):
+        tap_strip(c, x0, ya - 0.02, x0 + 0.41, top + 0.02)
+        c.rect("psdm", x0 - 0.125, y_tap_lo, x0 + 0.535, y_tap_hi + 0.41)   # one implant with the rows
+    # one n implant over all the units (islands and rows sit closer than nsdm's 0.38 um spacing)
+    c.rect("nsdm", xa - 0.125, ya - 0.125, x_right + 0.125, top + 0.125)
+    # bit lines: each active row's tracks run the array's width and on to their axis's trunks,
+    # I trunks on the left, Q trunks on the right
+    xc = (x_tap_l + x_tap_r + 0.41) / 2
+    trunk = {}
+    for bit in range(7):
+        trunk[("i", bit)] = xc - TRUNK_U - TRUNK_PITCH * bit
+        trunk[("q", bit)] = xc + TRUNK_U + TRUNK_PITCH * bit
+    for r in range(16):
+        axis = row_axis(r)
+        y0 = ya + (r + 1) * PY
+        bits = sorted({b for (rr, _), (ax, b) in sites.items() if rr == r and b != "dummy"}, reverse=True)
+        for bit in bits:
+            t = {6: 0, 5: 1, 4: 2, 3: 3}.get(bit, 4)
+            xt = trunk[(axis, bit)]
+            hline(c, "m2", min(xt, xa), max(xt, x_right), y0 + TRACKS[t], 0.14)
+            via2(c, xt, y0 + TRACKS[t])
+    y_first = ya + PY - 0.3
+    for (axis, bit), xt in trunk.items():
+        vline(c, "m3", xt, y_first, y_tap_hi + 0.41, 0.3)
+    return {"xc": xc, "trunk": trunk, "vbn": vbn, "top": y_tap_hi + 0.41, "bottom": y_tap_lo,
+            "left": min(trunk.values()) - 0.25, "right": max(trunk.values()) + 0.25,
+            "vss_y": (y_tap_lo + 0.205, y_tap_hi + 0.205)}
+
+
+# ---- the DAC edge: cascodes and steering switches, one half a DAC ---------------------------------
+# In u from the centre line: an inner sub-block column, the spine of m3 trunks (the array's bit
+# lines and VCAS) and an outer column. Each sub-block holds a switch island (steering and dump
+# devices on one diffusion, dac | ion | ic | ioff | VDD | ioff | ic | ion | dac ...) and above it the
+# cascode island (is | VCAS | ic ...), on the switch island's strip grid so that the cascode's
+# drains stand over ic strips. Rows 1 and 2 hold bit 6 (four sub-blocks of 16 units), row 3 bit 5,
+# row 4 bit 4 inside and bits 3 to 0 outside (one switch diffusion, a cascode island a bit).
+
+U_INNER, U_OUTER = 0.9, 23.3               # the sub-blocks' inner edges
+SUB_W = 2 * END_SD + 32 * 0.15 + 31 * MID_SD   # a 16-unit switch island: 15.61 um
+ROW_PITCH = 5.6                            # switch island, cascode island, tap
+CAS_T = [0.14, 0.56, 0.98, 1.40, 1.82]     # m2 tracks over a cascode island (W = 2)
+SW_T = {"dac": 0.14, "ic": 0.5, "VDD": 0.86}    # m2 tracks over a switch island (W = 1), rows 1-3
+SW_T4 = {"dac": 0.14, "VDD": 0.5, "ic": 0.86}   # row 4: ic on top, reached by m2 from the cascodes
+U_DAC, U_VDD, U_VSS = 0.5, 41.8, 42.7      # the vertical links of dac and VDD, the VSS edge strip
+ION_Y, IOFF_Y = -0.365, 1.375              # gate link landings, from a switch island's lower edge
+SMALL = ((3, 8), (2, 4), (1, 2), (0, 1))   # row 4's outer regions: (bit, units)
+
+
+def cas_w(n):
+    return 2 * END_SD + n * 0.15 + (n - 1) * MID_SD
+
+
+def gate_role(g):
+    """within a switch region, gate g steers (ion) or dumps (ioff)"""
+    return "ion" if g % 4 in (0, 3) else "ioff"
+
+
+def strip_role(k):
+    return "dac" if k % 4 == 0 else ("VDD" if k % 4 == 2 else "ic")
+
+
+def groups(gates):
+    """runs of neighbouring gates: each run is one poly bar"""
+    runs = []
+    for g in gates:
+        if runs and runs[-1][-1] == g - 1:
+            runs[-1].append(g)
+        else:
+            runs.append([g])
+    return runs
+
+
+def switch_island(h, u0, ys, regions, tracks):
+    """one diffusion of switch regions [(bit, units)], left to right; strips shared at region
+    boundaries (dac) are widened so that the single-gate bars on both sides keep their spacing.
+    Returns {bit: (u of the first strip, u of the last, [u of the ic strips])} and the Mos."""
+    nf = sum(2 * n for _, n in regions)
+    mids, bounds, ion, ioff, first = {}, {}, [], [], 0
+    for bit, n in regions:
+        for g in range(2 * n):
+            (ion if gate_role(g) == "ion" else ioff).append((bit, first + g))
+        if first + 2 * n < nf:
+            mids[first + 2 * n - 1] = 0.5        # the npc of two single-gate bars keeps 0.27 um
+        bounds[bit] = (first, first + 2 * n)
+        first += 2 * n
+    bars = {"bottom": [], "top": []}
+    for side, gates in (("bottom", ion), ("top", ioff)):
+        for bit, _ in regions:
+            bars[side] += groups([g for b, g in gates if b == bit])
+    m = Mos(h, u0, ys, 1.0, 0.15, nf, bars=bars, mids=mids)
+    spans = {}
+    for bit, n in regions:
+        k0, k1 = bounds[bit]
+        for k in range(k0, k1 + 1):
+            vline(h, "m1", m.sd[k], ys - 0.02, ys + 1.02, 0.26)
+            via1(h, m.sd[k], ys + tracks[strip_role(k - k0)], m1=(0.26, 0.32), m2=(0.32, 0.26))
+        spans[bit] = (m.sd[k0], m.sd[k1], m.sd[k0 + 1:k1:2])
+        # the ion (bottom) and ioff (top) m1 lines of this region
+        for yl in (ys - BAR_GAP["n"] - 0.165, ys + 1.0 + BAR_GAP["n"] + 0.165):
+            hline(h, "m1", m.sd[k0] + 0.2, m.sd[k1] - 0.2, yl, 0.23)
+        # the region's ic line, over the whole region (its dac and VDD strips have no via there)
+        hline(h, "m2", m.sd[k0] + 0.1, m.sd[k1] - 0.1, ys + tracks["ic"], 0.14)
+    return spans, m
+
+
+def cascode_island(h, u0, yc, n, t_is, t_ic, flip=False):
+    """n cascode fingers (W = 2) with one VCAS bar on top; sources on track t_is, drains on t_ic
+    (drains on the odd strips, or the even ones with flip)."""
+    m = Mos(h, u0, yc, 2.0, 0.15, n, bars={"top": [list(range(n))]})
+    for k, u in enumerate(m.sd):
+        vline(h, "m1", u, yc - 0.02, yc + 2.02, 0.26)
+        via1(h, u, yc + CAS_T[t_is if (k % 2 == 0) != flip else t_ic], m1=(0.26, 0.32), m2=(0.32, 0.26))
+    m.drains = m.sd[0::2] if flip else m.sd[1::2]
+    drains = m.drains
+    hline(h, "m2", min(drains[0], u0 + 0.2) - 0.16, max(drains[-1], m.x1 - 0.2) + 0.16, yc + CAS_T[t_ic], 0.14)
+    return m
+
+
+def dac_half(h, y0, y_trunk):
+    """the DAC edge of one axis from y0 (the lower edge of row 1's switch islands); the trunks
+    come up from y_trunk (the array's top). Returns the rows' switch-island y, the row-4 outer
+    regions, where each bit's gate lines run, and the top."""
+    ys_rows = [y0 + j * ROW_PITCH for j in range(4)]
+    u_trunk = {b: TRUNK_U + TRUNK_PITCH * b for b in range(7)}
+    u_vcas = TRUNK_U + TRUNK_PITCH * 7
+    plan = [(6, 6), (6, 6), (5, 5), (4, None)]          # (inner bit, outer bit) of each row
+    gate_lines = {}                                       # bit: [(row y, u from, u to)]
+    for j, ys in enumerate(ys_rows):
+        yc = ys + 2.0
+        inner, outer = plan[j]
+        tracks = SW_T if outer is not None else SW_T4
+        spans_in, m_in = switch_island(h, U_INNER, ys, [(inner, 16)], tracks)
+        spans_out, m_out = switch_island(h, U_OUTER, ys, [(outer, 16)] if outer is not None else list(SMALL), tracks)
+        # dac and VDD lines run across the half, over the spine; dac on to its link, VDD to its own
+        hline(h, "m2", U_DAC - 0.2, m_out.sd[-1] + 0.16, ys + tracks["dac"], 0.14)
+        hline(h, "m2", m_in.sd[2] - 0.16, U_VDD + 0.2, ys + tracks["VDD"], 0.14)
+        via2(h, U_DAC, ys + tracks["dac"])
+        via2(h, U_VDD, ys + tracks["VDD"])
+        cascodes = [(inner, cascode_island(h, U_INNER + SUB_W - cas_w(16), yc, 16,
+                                           4 if outer is not None else 0, 0 if outer is not None else 1))]
+        gate_lines.setdefault(inner, []).append((ys, spans_in[inner][0], spans_in[inner][1]))
+        if outer is not None:
+            cascodes.append((outer, cascode_island(h, U_OUTER, yc, 16, 4, 0)))
+            # the ion and ioff lines of the bit cross the spine; its sub-blocks share their ic node
+            for yl in (ys - BAR_GAP["n"] - 0.165, ys + 1.0 + BAR_GAP["n"] + 0.165):
+                hline(h, "m1", spans_in[inner][1] - 0.3, spans_out[outer][0] + 0.3, yl, 0.23)
+            hline(h, "m2", cascodes[0][1].sd[1], cascodes[1][1].sd[-2], yc + CAS_T[0], 0.14)
+            gate_lines[inner][-1] = (ys, spans_in[inner][0], spans_out[outer][1])
+        else:
+            small, drops = {}, {}
+            for (bit, n), t_is in zip(SMALL, (1, 2, 3, 4)):
+                ics = spans_out[bit][2]
+                # bit 1 over its outer ic strip, bit 0 with its drain on its inner strip: the two
+                # small islands keep 0.38 um between them
+                u_drain = ics[(len(ics) - 1) // 2 - (n // 4)] if n >= 4 else ics[-1]
+                u0 = u_drain - (END_SD + 0.15 + MID_SD / 2) if n > 1 else u_drain - 0.145
+                mc = cascode_island(h, u0, yc, n, t_is, 0, flip=(n == 1))
+                small[bit] = (mc, t_is)
+                drops[bit] = list(mc.drains)
+                gate_lines.setdefault(bit, []).append((ys, spans_out[bit][0], spans_out[bit][1]))
+                # ic: m2 from each drain strip straight down to the region's ic line (row 4's top)
+                for u in mc.drains:
+                    if not any(abs(u - v) < 0.01 for v in ics):
+                        raise ValueError(f"bit {bit}: a cascode drain at {u:.3f} misses the ic strips")
+                    vline(h, "m2", u, ys + tracks["ic"], yc + CAS_T[0], 0.26)
+            lo = min(mc.x0 for mc, _ in small.values())
+            hi = max(mc.x1 for mc, _ in small.values())
+            h.rect("nsdm", lo - 0.125, yc - 0.125, hi + 0.125, yc + 2.125)   # islands 0.5 apart
+            for bit, (mc, t_is) in small.items():
+                ut = u_trunk[bit]
+                hline(h, "m2", ut - 0.16, mc.sd[-1] + 0.16, yc + CAS_T[t_is], 0.14)
+                via2(h, ut, yc + CAS_T[t_is])
+            cascodes += [(bit, mc) for bit, (mc, _) in small.items()]
+        # the big islands' sources to their trunk, and ic links (m3) from drain strips down to
+        # the ic strips under them (bit 6: row 1's links run on up to row 2)
+        for bit, mc in cascodes[:1] + (cascodes[1:2] if outer is not None else []):
+            t_is, t_ic = (4, 0) if outer is not None else (0, 1)
+            ut = u_trunk[bit]
+            hline(h, "m2", min(ut, mc.sd[0]) - 0.16, max(ut, mc.sd[-1]) + 0.16, yc + CAS_T[t_is], 0.14)
+            via2(h, ut, yc + CAS_T[t_is])
+            drains = mc.sd[1::2]
+            span = spans_in[bit] if mc is cascodes[0][1] else spans_out[bit]
+            for u in (drains[len(drains) // 4], drains[(3 * len(drains)) // 4]):
+                if not any(abs(u - v) < 0.01 for v in span[2]):
+                    raise ValueError(f"bit {bit}: the ic link at {u:.3f} misses the switch's ic strips")
+                via2(h, u, yc + CAS_T[t_ic])
+                via2(h, u, ys + tracks["ic"])
+                y_hi = ys + ROW_PITCH + SW_T["ic"] if j == 0 else yc + CAS_T[t_ic]
+                vline(h, "m3", u, ys + tracks["ic"], y_hi, 0.3)
+        # VCAS: the bars' m1 joined across the row and dropped to the VCAS trunk
+        first = min(mc.gx[0] for _, mc in cascodes)
+        last = max(mc.gx[-1] for _, mc in cascodes)
+        hline(h, "m1", first, last + 0.15, yc + 2.0 + BAR_GAP["n"] + 0.165, 0.23)
+        stack(h, u_vcas, yc + 2.0 + BAR_GAP["n"] + 0.165, 3)
+        # the row's substrate tap, on to the VSS strip at the half's outer edge
+        # (0.29 um tall: its diffusion keeps 0.235 um from the poly contacts on both sides)
+        tap_strip(h, U_INNER, yc + 2.655, U_OUTER + SUB_W, yc + 2.945)
+        hline(h, "m1", U_OUTER + SUB_W - 0.1, U_VSS + 0.25, yc + 2.8, 0.26)
+    top = ys_rows[-1] + 2.0 + 3.0
+    vline(h, "m3", U_DAC, y0, top, 0.3)
+    vline(h, "m3", U_VDD, y0, top, 0.3)
+    vline(h, "m1", U_VSS, y_trunk - 0.5, top, 0.5)
+    vline(h, "m3", u_vcas, ys_rows[0] + 4.0, top, 0.3)
+    for b in range(7):
+        last_row = {6: 1, 5: 2}.get(b, 3)
+        vline(h, "m3", u_trunk[b], y_trunk - 0.3, ys_rows[last_row] + 2.0 + 2.0, 0.3)
+    return {"rows": ys_rows, "top": top, "gate_lines": gate_lines, "drops": drops}
+
+
+def gate_links(h, dac, links, y_top):
+    """m3 links from the inverters (at y_top) down to each bit's ion and ioff lines:
+    links = {bit: (u_ion, u_ioff)}. A link outside its region's lines (bit 0) gets the lines
+    drawn out to it."""
+    for bit, (u_on, u_off) in links.items():
+        rows = dac["gate_lines"][bit]
+        for ys, a, b in rows:
+            for u, y in ((u_on, ys + ION_Y), (u_off, ys + IOFF_Y)):
+                line = ys - BAR_GAP["n"] - 0.165 if y < ys else ys + 1.0 + BAR_GAP["n"] + 0.165
+                if not a + 0.2 <= u <= b - 0.2:
+                    hline(h, "m1", b - 0.3, u + 0.2, line, 0.23)
+                stack(h, u, y, 3)
+        vline(h, "m3", u_on, min(ys for ys, _, _ in rows) + ION_Y, y_top, 0.3)
+        vline(h, "m3", u_off, min(ys for ys, _, _ in rows) + IOFF_Y, y_top, 0.3)
+
+
+# ---- the inverters: code bit -> off (complement, the dump gates) -> on (the steering gates) --------
+
+INV_GAP = 1.0          # n diffusion's top to p diffusion's bottom: the gate contacts sit between
+INV_PITCH = 2.5
+
+
+def inv_pair(h, u0, yn, wn_b, wp_b):
+    """two inverters in series, A (n 0.5, p 1) then B (two fingers of wn_b, wp_b), n devices below
+    the line yn, p devices above yn + INV_GAP; each gate one poly line through both diffusions.
+    Returns the input contact, the A and B output strips and the link height in the gap."""
+    yp = yn + INV_GAP
+    yc = yn + 0.36                               # gate contacts: 0.19 from n, 0.235 from p diffusion
+    ub = u0 + 1.1
+    na = Mos(h, u0, yn - 0.5, 0.5, 0.15, 1)
+    pa = Mos(h, u0, yp, 1.0, 0.15, 1, kind="p")
+    nb = Mos(h, ub, yn - wn_b, wn_b, 0.15, 2)
+    pb = Mos(h, ub, yp, wp_b, 0.15, 2, kind="p")
+    for g in na.gx + nb.gx:
+        h.rect("poly", g, yn, g + 0.15, yp)
+    # contacts left of each inverter's gates, over its source side (sources leave away from the gap)
+    for ux, g_lo, g_hi in ((u0 + 0.065, na.gx[0], na.gx[0]), (ub + 0.065, nb.gx[0], nb.gx[1])):
+        h.rect("poly", ux - 0.165, yc - 0.165, g_hi + 0.15, yc + 0.165)
+        h.rect("licon", ux - 0.085, yc - 0.085, ux + 0.085, yc + 0.085)
+        h.rect("npc", ux - 0.185, yc - 0.185, ux + 0.185, yc + 0.185)
+        h.rect("li", ux - 0.165, yc - 0.085, ux + 0.165, yc + 0.085)
+        h.rect("mcon", ux - 0.085, yc - 0.085, ux + 0.085, yc + 0.085)
+        h.rect("m1", ux - 0.13, yc - 0.185, ux + 0.13, yc + 0.185)
+    mid, out = na.sd[1], nb.sd[1]
+    vline(h, "m1", mid, yn - 0.5, yp + 1.0, 0.26)                 # A's drains, n to p
+    vline(h, "m1", out, yn - wn_b, yp + wp_b, 0.26)               # B's drains
+    hline(h, "m1", mid, ub + 0.065, yc, 0.26)                     # A's output to B's gate
+    return {"in": (u0 + 0.065, yc), "mid": mid, "out": out, "y_link": yn + 0.75,
+            "sources_n": [na.sd[0], nb.sd[0], nb.sd[2]], "sources_p": [pa.sd[0], pb.sd[0], pb.sd[2]],
+            "n_bottom": [yn - 0.5, yn - wn_b, yn - wn_b], "p_top": [yp + 1.0, yp + wp_b, yp + wp_b]}
+
+
+INNER_PAIRS = [("b6", 1.3), ("b5", 3.9), ("b4", 6.5), ("ep", 9.1), ("en", 11.7), ("et", 14.3)]
+B_SIZE = {"big": (1.0, 2.0), "small": (0.5, 1.0)}   # B's finger widths: bits 4-6 and the routes (n 2,
+                                                     # p 4), bits 0-3 (n 1, p 2), as the schematic
+
+
+def place_small(dac):
+    """u0 of the inverter pairs of bits 3 to 0 over row 4's outer regions: both outputs over the
+    region's gate lines (bit 0: past the island's end), the ioff landing (over the island, A's
+    output) clear of the cascodes' m2 ic drops."""
+    (ys, _, _), = dac["gate_lines"][3]
+    drops = [u for bit in (3, 2, 1, 0) for u in dac["drops"][bit]]
+    placed, last = {}, None
+    for bit in (3, 2, 1, 0):
+        (_, a, b), = dac["gate_lines"][bit]
+        for k in range(2000):
+            u0 = a - 0.5 + 0.01 * k
+            mid, out = u0 + 0.585, u0 + 1.705
+            inside = bit == 0 and mid > b + 0.3 or (a + 0.36 <= mid and out <= b - 0.36)
+            clear = all(abs(mid - d) >= 0.46 for d in drops)
+            if inside and clear and (last is None or u0 >= last + 2.6):
+                placed[bit] = u0
+                last = u0
+                break
+        else:
+            raise ValueError(f"no place for bit {bit}'s inverters")
+    return placed
+
+
+def logic_half(h, yn, dac):
+    """the half's ten inverter pairs on one line yn (n below, p above), their rails, and the input
+    lines to the half's outer edge. Returns the links {name: (u_mid, u_out)}, their height and the
+    top of the input channel."""
+    small = place_small(dac)
+    pairs = INNER_PAIRS + [(f"b{bit}", u0) for bit, u0 in small.items()]
+    y_tap_n, y_tap_p = yn - 1.59, yn + INV_GAP + 2.3
+    info = {}
+    for name, u0 in pairs:
+        size = "small" if name in ("b3", "b2", "b1", "b0") else "big"
+        p = inv_pair(h, u0, yn, *B_SIZE[size])
+        for u, y in zip(p["sources_n"], p["n_bottom"]):
+            vline(h, "m1", u, y_tap_n + 0.145, y, 0.26)
+        for u, y in zip(p["sources_p"], p["p_top"]):
+            vline(h, "m1", u, y, y_tap_p + 0.145, 0.26)
+        info[name] = p
+    lo = min(u0 for _, u0 in pairs) - 0.3
+    hi = max(u0 for _, u0 in pairs) + 2.6
+    h.rect("nsdm", lo, yn - 1.125, hi, yn + 0.125)                   # one implant for all n devices
+    h.rect("psdm", lo, yn + INV_GAP - 0.125, hi, yn + INV_GAP + 2.125)
+    h.rect("nwell", lo - 0.2, yn + INV_GAP - 0.18, hi + 0.2, y_tap_p + 0.29 + 0.18)
+    tap_strip(h, lo, y_tap_n, hi, y_tap_n + 0.29)
+    tap_strip(h, lo, y_tap_p, hi, y_tap_p + 0.29, kind="n")
+    hline(h, "m1", hi - 0.2, U_VSS + 0.25, y_tap_n + 0.145, 0.26)   # VSS to the edge strip
+    hline(h, "m1", hi - 0.2, U_VDD + 0.2, y_tap_p + 0.145, 0.26)    # VDD to its link
+    stack(h, U_VDD, y_tap_p + 0.145, 3)
+    vline(h, "m3", U_VDD, dac["top"] - 0.5, y_tap_p + 0.145, 0.3)
+    vline(h, "m1", U_VSS, dac["top"] - 0.5, y_tap_n + 0.3, 0.5)
+    # inputs: m2 up from each pair's input contact, m3 into the channel, then m2 to the edge
+    y_ch = y_tap_p + 0.29 + 0.18 + 0.45
+    order = [n for n, _ in sorted(pairs, key=lambda p: -p[1])]      # outermost pair on the lowest line
+    tracks = {}
+    for t, name in enumerate(order):
+        u_in, y_in = info[name]["in"]
+        y_t = y_ch + 0.9 + 0.42 * t
+        via1(h, u_in, y_in, m1=(0.26, 0.32), m2=(0.26, 0.32))
+        vline(h, "m2", u_in, y_in, y_ch, 0.14)
+        via2(h, u_in, y_ch, m2=(0.28, 0.37))
+        vline(h, "m3", u_in, y_ch, y_t, 0.3)
+        via2(h, u_in, y_t)
+        hline(h, "m2", u_in - 0.2, U_VSS + 0.6, y_t, 0.14)
+        tracks[name] = y_t
+    links = {}
+    for name, p in info.items():
+        for u in (p["mid"], p["out"]):
+            via1(h, u, p["y_link"], m1=(0.26, 0.32))
+            via2(h, u, p["y_link"], m2=(0.32, 0.37))
+        links[name] = (p["mid"], p["out"])
+    return {"links": links, "y_link": info["b6"]["y_link"], "tracks": tracks,
+            "top": y_ch + 0.9 + 0.42 * (len(order) - 1) + 0.3, "vss_y": y_tap_n + 0.145, "vdd_y": y_tap_p + 0.145}
