@@ -124,14 +124,18 @@ def sd_contact(c, x, y0, y1, metal=True):
         c.rect("m1", x - 0.13, y0, x + 0.13, y1)
 
 
-def poly_contact_row(c, xs, yb, metal=True):
+def poly_contact_row(c, xs, yb, metal=True, li_tall=False):
     """poly licons at x in xs on a poly bar whose lower edge is yb (bar 0.33 tall): npc, li,
-    and optionally mcon with an m1 bar. Returns the m1 bar's y centre."""
+    and optionally mcon with an m1 bar. li covers the licons by 0.08 at the row's ends, or above
+    and below each licon (li_tall: for bars 0.48 um apart). Returns the m1 bar's y centre."""
     yc = yb + 0.165
     for x in xs:
         c.rect("licon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
     c.rect("npc", min(xs) - 0.185, yb - 0.02, max(xs) + 0.185, yb + 0.35)
-    c.rect("li", min(xs) - 0.165, yc - 0.085, max(xs) + 0.165, yc + 0.085)
+    if li_tall:
+        c.rect("li", min(xs) - 0.085, yb, max(xs) + 0.085, yb + 0.33)
+    else:
+        c.rect("li", min(xs) - 0.165, yc - 0.085, max(xs) + 0.165, yc + 0.085)
     if metal:
         for x in xs:
             c.rect("mcon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
@@ -157,7 +161,8 @@ class Mos:
     beyond the diffusion, with contacts up to m1 (contact=False: bar only, no contact).
     sd_metal: the source/drain strips get mcon and m1 (else li only)."""
 
-    def __init__(self, c, x0, y0, w, l, nf, kind="n", bars=None, contact=True, sd_metal=True, mids=None):
+    def __init__(self, c, x0, y0, w, l, nf, kind="n", bars=None, contact=True, sd_metal=True, mids=None,
+                 bar_gap=None, li_tall=False):
         self.w, self.l, self.nf = w, l, nf
         self.x0, self.y0, self.y1 = x0, y0, y0 + w
         mids = mids or {}                 # {k: width} of the shared strip right of gate k (default MID_SD)
@@ -175,19 +180,21 @@ class Mos:
         reach = {"top": [self.y1 + ENDCAP], "bottom": [y0 - ENDCAP]}
         lo, hi = {k: y0 - ENDCAP for k in range(nf)}, {k: self.y1 + ENDCAP for k in range(nf)}
         for side, groups in bars.items():
-            yb = self.y1 + BAR_GAP[kind] if side == "top" else y0 - BAR_GAP[kind] - 0.33
+            gap = BAR_GAP[kind] if bar_gap is None else bar_gap
+            yb = self.y1 + gap if side == "top" else y0 - gap - 0.33
             for group in groups:
                 gx = [self.gx[k] for k in group]
-                # the bar covers its licons by 0.08 (licon.8a), also over a single short gate
-                c.rect("poly", min(min(gx), min(gx) + l / 2 - 0.165), yb,
-                       max(max(gx) + l, max(gx) + l / 2 + 0.165), yb + 0.33)
+                # the bar covers its licons by 0.08 above and below (licon.8a) and by 0.05 at its
+                # ends (licon.8), also over a single short gate: bars 0.48 um apart keep 0.21 um
+                c.rect("poly", min(min(gx), min(gx) + l / 2 - 0.135), yb,
+                       max(max(gx) + l, max(gx) + l / 2 + 0.135), yb + 0.33)
                 for k in group:
                     if side == "top":
                         hi[k] = yb + 0.33
                     else:
                         lo[k] = yb
                 if contact:
-                    self.bar_y[(side, group[0])] = poly_contact_row(c, [g + l / 2 for g in gx], yb)
+                    self.bar_y[(side, group[0])] = poly_contact_row(c, [g + l / 2 for g in gx], yb, li_tall=li_tall)
         for k, g in enumerate(self.gx):
             c.rect("poly", g, lo[k], g + l, hi[k])
         implant = "psdm" if kind == "p" else "nsdm"
@@ -455,6 +462,7 @@ def dac_half(h, y0, y_trunk):
     u_vcas = TRUNK_U + TRUNK_PITCH * 7
     plan = [(6, 6), (6, 6), (5, 5), (4, None)]          # (inner bit, outer bit) of each row
     gate_lines = {}                                       # bit: [(row y, u from, u to)]
+    ic_label = {}                                         # bit: (u, y) on its cascode drains' m2
     for j, ys in enumerate(ys_rows):
         yc = ys + 2.0
         inner, outer = plan[j]
@@ -468,6 +476,7 @@ def dac_half(h, y0, y_trunk):
         via2(h, U_VDD, ys + tracks["VDD"])
         cascodes = [(inner, cascode_island(h, U_INNER + SUB_W - cas_w(16), yc, 16,
                                            4 if outer is not None else 0, 0 if outer is not None else 1))]
+        ic_label[inner] = (cascodes[0][1].drains[0], yc + CAS_T[0 if outer is not None else 1])
         gate_lines.setdefault(inner, []).append((ys, spans_in[inner][0], spans_in[inner][1]))
         if outer is not None:
             cascodes.append((outer, cascode_island(h, U_OUTER, yc, 16, 4, 0)))
@@ -487,6 +496,7 @@ def dac_half(h, y0, y_trunk):
                 mc = cascode_island(h, u0, yc, n, t_is, 0, flip=(n == 1))
                 small[bit] = (mc, t_is)
                 drops[bit] = list(mc.drains)
+                ic_label[bit] = (mc.drains[0], yc + CAS_T[0])
                 gate_lines.setdefault(bit, []).append((ys, spans_out[bit][0], spans_out[bit][1]))
                 # ic: m2 from each drain strip straight down to the region's ic line (row 4's top)
                 for u in mc.drains:
@@ -525,7 +535,7 @@ def dac_half(h, y0, y_trunk):
         # the row's substrate tap, on to the VSS strip at the half's outer edge
         # (0.29 um tall: its diffusion keeps 0.235 um from the poly contacts on both sides)
         tap_strip(h, U_INNER, yc + 2.655, U_OUTER + SUB_W, yc + 2.945)
-        hline(h, "m1", U_OUTER + SUB_W - 0.1, U_VSS + 0.25, yc + 2.8, 0.26)
+        hline(h, "m1", 0.0, U_VSS + 0.25, yc + 2.8, 0.26)
     top = ys_rows[-1] + 2.0 + 3.0
     vline(h, "m3", U_DAC, y0, top, 0.3)
     vline(h, "m3", U_VDD, y0, top, 0.3)
@@ -534,7 +544,7 @@ def dac_half(h, y0, y_trunk):
     for b in range(7):
         last_row = {6: 1, 5: 2}.get(b, 3)
         vline(h, "m3", u_trunk[b], y_trunk - 0.3, ys_rows[last_row] + 2.0 + 2.0, 0.3)
-    return {"rows": ys_rows, "top": top, "gate_lines": gate_lines, "drops": drops}
+    return {"rows": ys_rows, "top": top, "gate_lines": gate_lines, "drops": drops, "ic": ic_label}
 
 
 def gate_links(h, dac, links, y_top):
@@ -640,6 +650,8 @@ def logic_half(h, yn, dac):
     h.rect("nwell", lo - 0.2, yn + INV_GAP - 0.18, hi + 0.2, y_tap_p + 0.29 + 0.18)
     tap_strip(h, lo, y_tap_n, hi, y_tap_n + 0.29)
     tap_strip(h, lo, y_tap_p, hi, y_tap_p + 0.29, kind="n")
+    for y in (y_tap_n + 0.145, y_tap_p + 0.145):          # VSS and VDD meet the other half's
+        hline(h, "m1", 0.0, lo + 0.2, y, 0.26)
     hline(h, "m1", hi - 0.2, U_VSS + 0.25, y_tap_n + 0.145, 0.26)   # VSS to the edge strip
     hline(h, "m1", hi - 0.2, U_VDD + 0.2, y_tap_p + 0.145, 0.26)    # VDD to its link
     stack(h, U_VDD, y_tap_p + 0.145, 3)
@@ -667,3 +679,328 @@ def logic_half(h, yn, dac):
         links[name] = (p["mid"], p["out"])
     return {"links": links, "y_link": info["b6"]["y_link"], "tracks": tracks,
             "top": y_ch + 0.9 + 0.42 * (len(order) - 1) + 0.3, "vss_y": y_tap_n + 0.145, "vdd_y": y_tap_p + 0.145}
+
+
+def via_array(c, kind, x, y, nx, ny):
+    """nx x ny cuts of via1 or via2 at their least pitch around (x, y), with pads around the lot."""
+    cut, pitch, e1, e2 = {"via1": (0.15, 0.32, 0.085, 0.085), "via2": (0.2, 0.4, 0.085, 0.065)}[kind]
+    lo, hi = {"via1": ("m1", "m2"), "via2": ("m2", "m3")}[kind]
+    x, y = snap(x), snap(y)
+    x0, y0 = x - (nx - 1) * pitch / 2, y - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = x0 + i * pitch, y0 + j * pitch
+            c.rect(kind, cx - cut / 2, cy - cut / 2, cx + cut / 2, cy + cut / 2)
+    w, h = (nx - 1) * pitch + cut, (ny - 1) * pitch + cut
+    c.rect(lo, x - w / 2 - e1, y - h / 2 - e1, x + w / 2 + e1, y + h / 2 + e1)
+    c.rect(hi, x - w / 2 - e2, y - h / 2 - e2, x + w / 2 + e2, y + h / 2 + e2)
+
+
+# ---- the route switches and holds ----------------------------------------------------------------
+# Per half, from the centre line: the - route (its tail line is the innermost), its hold, the +
+# route, its hold, the test route. W = 10 x 8 is drawn as 16 fingers of 5 um; the tail strips meet
+# a wide m2 line low on the island, the dac strips one high on it.
+
+ROUTE_U = {"n": 0.4, "p": 10.8, "t": 21.4}     # islands keep 0.34 um from the holds' wells
+HOLD_U = {"n": 8.9, "p": 19.5}
+ROUTE_W = 5.0
+ROUTE_T = {"tail": (0.4, 1.6), "dac": (3.4, 4.6)}     # m2 line spans over the island
+
+
+def route_half(h, ys):
+    """the half's three route switches and two holds, their diffusion's lower edge at ys.
+    Returns the gate bar height, the tail strips of each route and the VDDC line height."""
+    out = {"bar_y": ys - BAR_GAP["n"] - 0.165, "tails": {}, "vddc_y": ys + ROUTE_W + 0.5}
+    for name, u0 in ROUTE_U.items():
+        m = Mos(h, u0, ys, ROUTE_W, 0.15, 16, bars={"bottom": [list(range(16))]})
+        h.rect("nsdm", u0 - 0.125, ys - 0.125, m.x1 + 0.125, ys + ROUTE_W + 0.125)
+        for k, u in enumerate(m.sd):
+            lo, hi = ROUTE_T["tail" if k % 2 else "dac"]
+            for y in (lo + 0.28, (lo + hi) / 2, hi - 0.28):
+                via1(h, u, ys + y, m1=(0.26, 0.32), m2=(0.32, 0.32))
+        end = HOLD_U[name] + 0.9 if name in HOLD_U else m.x1
+        h.rect("m2", u0, ys + ROUTE_T["tail"][0], end, ys + ROUTE_T["tail"][1])
+        out["tails"][name] = m.sd[1::2]
+        if name in HOLD_U:
+            uh = HOLD_U[name]
+            hp = Mos(h, uh, ys, 1.0, 0.15, 1, kind="p", bars={"bottom": [[0]]})
+            # gate: the route's bar; drain: up to the route's tail line; source and well: VDDC above
+            hline(h, "m1", m.gx[-1], hp.gx[0] + 0.3, ys - BAR_GAP["p"] - 0.165, 0.23)
+            vline(h, "m1", hp.sd[1], ys, ys + 1.3, 0.26)
+            via1(h, hp.sd[1], ys + 1.0, m1=(0.26, 0.32), m2=(0.32, 0.32))
+            tap_strip(h, uh + 0.73 + 0.3, ys, uh + 0.73 + 0.59, ys + 1.0, kind="n")
+            h.rect("nwell", uh - 0.18, ys - 0.18, uh + 0.73 + 0.59 + 0.18, ys + 1.18)
+            nxt = ROUTE_U["p" if name == "n" else "t"]
+            h.rect("nsdm", uh + 0.73 + 0.3 - 0.125, ys - 0.125, nxt, ys + 1.125)   # one n implant
+            for u in (hp.sd[0], uh + 0.73 + 0.445):          # source and well tap up to VDDC
+                vline(h, "m1", u, ys, out["vddc_y"], 0.26)
+                stack(h, u, out["vddc_y"], 4)
+    # one dac line over the half's three routes and its holds
+    h.rect("m2", ROUTE_U["n"], ys + ROUTE_T["dac"][0], ROUTE_U["t"] + 7.93, ys + ROUTE_T["dac"][1])
+    return out
+
+
+# ---- the four pairs ------------------------------------------------------------------------------
+# Each pair is split into two islands that mirror each other about the centre line, so every pair's
+# centroid is the core's centre; from the centre out: Q-, I-, Q+, I+. In an island the two halves'
+# double fingers run A B B A B A A B on one shared tail (equal centroids and equal second moments,
+# and each half next to one of the two dummy gates at the ends).
+
+PAIR_U = {"qn": 0.5, "in": 10.0, "qp": 19.5, "ip": 29.0}
+PAIR_W = 1.625
+PAIR_BAR = 0.19
+PAIR_T = {"OUTP": 0.3, "tail": 0.81, "OUTN": 1.325}   # m2 lines (0.3 wide) over an island
+A_GATES, B_GATES = [1, 2, 7, 8, 11, 12, 13, 14], [3, 4, 5, 6, 9, 10, 15, 16]
+# which output each half drives: (A's drain, B's drain); A's gate is the axis's + input
+PAIR_DRAINS = {"ip": ("OUTN", "OUTP"), "in": ("OUTP", "OUTN"), "qp": ("OUTN", "OUTP"), "qn": ("OUTP", "OUTN")}
+
+
+def pair_half(h, ys, bus_y):
+    """the half's four islands, diffusion from ys; gate stubs down to the input lines at bus_y
+    {'A': y, 'B': y} of each axis and the dummies to bus_y['VSS']. Returns each island's tail
+    strips and the u of its OUTP and OUTN strips."""
+    out = {}
+    for name, u0 in PAIR_U.items():
+        # one bar and one stub a double finger: four stubs for each input net in every island
+        groups_ = [[0]] + [[g, g + 1] for g in range(1, 17, 2)] + [[17]]
+        # bars 0.48 um apart: li over each contact above and below (li.5), so the bars sit 0.19 um
+        # from the diffusion to keep that li 0.17 um from the strips' li
+        m = Mos(h, u0, ys, PAIR_W, 0.15, 18, kind="lvt", bars={"bottom": groups_}, bar_gap=PAIR_BAR, li_tall=True)
+        yb = ys - PAIR_BAR - 0.33
+        h.rect("npc", m.gx[0] - 0.11, yb - 0.02, m.gx[-1] + 0.26, yb + 0.35)   # one npc: bars 0.48 apart
+        da, db = PAIR_DRAINS[name]
+        role = {}
+        for k in range(19):
+            role[k] = "tail" if k % 2 == 1 or k in (0, 18) else None
+        for k in (2, 8, 12, 14):
+            role[k] = da
+        for k in (4, 6, 10, 16):
+            role[k] = db
+        for k, u in enumerate(m.sd):
+            via1(h, u, ys + PAIR_T[role[k]], m1=(0.26, 0.32), m2=(0.32, 0.26))
+        hline(h, "m2", m.sd[0] - 0.16, m.sd[-1] + 0.16, ys + PAIR_T["tail"], 0.3)
+        axis = name[0]
+        y_bar = ys - PAIR_BAR - 0.165
+        # every stub runs down past all four input lines (a via on its own): each line is crossed
+        # alike by the stubs of the other three, so their totals and couplings balance; the dummy
+        # gates' stubs (VSS) shield one island's end stubs from the next island's
+        for g in groups_:
+            uc = (m.gx[g[0]] + m.gx[g[-1]] + 0.15) / 2
+            key = "VSS" if g in ([0], [17]) else (axis + ("A" if g[0] in A_GATES else "B"))
+            vline(h, "m1", uc, bus_y["end"], y_bar, 0.26)
+            via1(h, uc, bus_y[key], m1=(0.26, 0.32), m2=(0.32, 0.26))
+        out[name] = {"tails": [m.sd[k] for k in range(1, 18, 2)], "x0": m.x0, "x1": m.x1,
+                     "OUTP": [m.sd[k] for k in role if role[k] == "OUTP"],
+                     "OUTN": [m.sd[k] for k in role if role[k] == "OUTN"]}
+    return out
+
+
+# ---- the upper part: routes, tail lines, input lines, pairs, loads -------------------------------
+
+TAIL_LINES = ["ITEST", "tp_i", "tp_q", "tn_i", "tn_q"]     # bottom to top, 1 um apart
+BUS = ["VSS_lo", "QM", "QP", "VSS_mid", "IM", "IP", "VSS_hi"]   # input lines, bottom to top
+BUS_PITCH = 0.6
+EDGE = 43.3                                 # the core's half width
+E_LAND = {"n": (6.0, 0.6), "p": (12.5, 1.4), "t": (23.0, 0.6)}   # (u, m4 jog height) of each
+                                            # route's gate link, from the inverters to the route's bar
+
+
+def tail_line_name(axis, route):
+    return {"p": "tp_", "n": "tn_"}[route] + axis
+
+
+def upper(c, xc, y_r, e_links):
+    """the part above the inverters from y_r: route switches with their holds, the tail lines, the
+    input lines, the pair row and the loads. e_links: {(axis, route): u} of the enable links coming
+    up from the inverters to y_r. Returns the ports' places and the outline's top."""
+    ports = {}
+    ys_r = y_r + 3.0
+    y_tl = {name: ys_r + 6.4 + 1.0 * k for k, name in enumerate(TAIL_LINES)}
+    y_bus = {name: ys_r + 11.6 + BUS_PITCH * k for k, name in enumerate(BUS)}
+    ys_p = ys_r + 16.2
+    halves = {side: Half(c, xc, side) for side in "iq"}
+    # route switches, enable links (the n and t ones jog on m4), VSS tap below them
+    for axis, h in halves.items():
+        r = route_half(h, ys_r)
+        for route in "npt":
+            u = e_links[(axis, route)]
+            land, dy = E_LAND[route]
+            y_jog = y_r + dy
+            vline(h, "m3", u, y_r - 0.3, y_jog, 0.3)
+            via3(h, u, y_jog)
+            hline(h, "m4", min(u, land) - 0.25, max(u, land) + 0.25, y_jog, 0.5)
+            via3(h, land, y_jog)
+            vline(h, "m3", land, y_jog, ys_r - 0.365, 0.3)
+            stack(h, land, ys_r - 0.365, 3)
+        tap_strip(h, 0.9, ys_r - 2.2, ROUTE_U["t"] + 7.93, ys_r - 1.91)
+        hline(h, "m1", 0.0, EDGE - 0.3, ys_r - 2.055, 0.26)
+        # routes to their tail lines (and the test routes to ITEST), m3 from a tail strip
+        for route in "npt":
+            name = "ITEST" if route == "t" else tail_line_name(axis, route)
+            u = r["tails"][route][2 if route == "p" else 3]
+            via_array(h, "via2", u, ys_r + 1.0, 1, 2)
+            vline(h, "m3", u, ys_r + 1.0, y_tl[name], 0.6)
+            via_array(h, "via2", u, y_tl[name], 1, 2)
+        # the dac link from the DAC edge lands on the routes' dac line
+        via_array(h, "via2", U_DAC, ys_r + 4.0, 1, 2)
+        ports.setdefault("VDDC", []).append(r["vddc_y"])
+    # VDDC to the holds: one m4 line across
+    hline(c, "m4", xc - EDGE + 0.3, xc + EDGE - 0.3, ys_r + ROUTE_W + 0.5, 0.5)
+    # tail lines: each spans its two islands' straps (ITEST its two routes, and on to the left edge)
+    reach = {"tn_q": PAIR_U["qn"] + 7.6, "tn_i": PAIR_U["in"] + 7.6, "tp_q": PAIR_U["qp"] + 7.6,
+             "tp_i": PAIR_U["ip"] + 7.6, "ITEST": ROUTE_U["t"] + 4.0}
+    for name, y in y_tl.items():
+        x0 = xc - EDGE if name == "ITEST" else xc - reach[name]
+        hline(c, "m2", x0, xc + reach[name], y, 0.7)
+    ports["ITEST"] = (xc - EDGE + 0.3, y_tl["ITEST"])
+    # input lines: VSS shields between the I and Q lines and outside them; the RF inputs enter at
+    # the left edge, all four the same length and layer
+    for name, y in y_bus.items():
+        x1 = xc + EDGE if name.startswith("VSS") else xc + PAIR_U["ip"] + 9.2
+        hline(c, "m2", xc - EDGE, x1, y, 0.28)
+        if name.startswith("VSS"):
+            for x in (xc - EDGE + 0.55, xc + EDGE - 0.55):
+                via1(c, x, y, m1=(0.5, 0.32), m2=(0.32, 0.28))
+        else:
+            ports[name] = (xc - EDGE + 0.3, y)
+    bus_y = {"iA": y_bus["IP"], "iB": y_bus["IM"], "qA": y_bus["QP"], "qB": y_bus["QM"], "VSS": y_bus["VSS_hi"],
+             "end": y_bus[BUS[1]] - 0.3}
+    # the pair row, one n implant over it, its substrate tap above
+    islands = {}
+    for axis, h in halves.items():
+        islands[axis] = pair_half(h, ys_p, bus_y)
+    x_row = PAIR_U["ip"] + 8.89
+    c.rect("nsdm", xc - x_row - 0.125, ys_p - 0.125, xc + x_row + 0.125, ys_p + PAIR_W + 0.125)
+    tap_strip(c, xc - x_row, ys_p + PAIR_W + 0.4, xc + x_row, ys_p + PAIR_W + 0.69)
+    y_ptap = ys_p + PAIR_W + 0.545
+    for x in (xc - EDGE + 0.55, xc + EDGE - 0.55):
+        hline(c, "m1", min(x, xc - x_row), max(x, xc + x_row), y_ptap, 0.26)
+    # the outputs run across all eight islands and on to the right edge
+    for name in ("OUTP", "OUTN"):
+        hline(c, "m2", xc - x_row, xc + EDGE, ys_p + PAIR_T[name], 0.3)
+        ports[name] = (xc + EDGE - 0.3, ys_p + PAIR_T[name])
+    # pair tails: two straps an island down to their line
+    for axis, h in halves.items():
+        for name, isl in islands[axis].items():
+            line = tail_line_name(name[1], name[0]) if False else {"ip": "tp_i", "in": "tn_i", "qp": "tp_q", "qn": "tn_q"}[name]
+            for k in (4, 6):                     # clear of the output straps and the routes' links
+                u = isl["tails"][k]
+                via_array(h, "via2", u, ys_p + PAIR_T["tail"], 1, 1)
+                vline(h, "m3", u, y_tl[line], ys_p + PAIR_T["tail"], 0.4)
+                via_array(h, "via2", u, y_tl[line], 1, 2)
+    # loads: two res_high_po strips with a dummy strip each side, under one rpm
+    y_res = ys_p + PAIR_W + 1.4
+    strips = {"dl": -6.9, "RLP": -3.25, "RLN": 0.4, "dr": 4.05}
+    terms = {}
+    for name, dx in strips.items():
+        terms[name] = res_high_po(c, xc + dx, y_res, 2.85, 3.15)
+    c.rect("rpm", xc - 7.1, y_res - 0.2, xc + 7.1, y_res + 2 * 2.16 + 3.15 + 0.2)
+    y_top = y_res + 2 * 2.16 + 3.15
+    # outputs: one strap each from its track up to its load's lower terminal
+    for name, axis, isl in (("OUTP", "i", "qn"), ("OUTN", "q", "qn")):
+        h = halves[axis]
+        u = islands[axis][isl][name][0]
+        x = h.x(u)
+        t = terms["RLP" if name == "OUTP" else "RLN"][0]
+        if not t[0] + 0.3 < x < t[2] - 0.3:
+            raise ValueError(f"the {name} strap at {x:.3f} misses its load")
+        via_array(c, "via2", x, ys_p + PAIR_T[name], 1, 1)
+        vline(c, "m3", x, ys_p + PAIR_T[name], (t[1] + t[3]) / 2, 0.6)
+        via_array(c, "via1", x, (t[1] + t[3]) / 2, 2, 3)
+        via_array(c, "via2", x, (t[1] + t[3]) / 2, 2, 2)
+    # VDDC: the loads' upper terminals up to the rail; the dummies' terminals to VSS
+    y_vddc = y_top - 1.0
+    for name in ("RLP", "RLN"):
+        t = terms[name][1]
+        xm = (t[0] + t[2]) / 2
+        via_array(c, "via1", xm, y_vddc, 6, 3)
+        via_array(c, "via2", xm, y_vddc, 5, 2)
+        for i in range(4):
+            via3(c, xm - 0.9 + 0.6 * i, y_vddc)
+    hline(c, "m4", xc - EDGE + 0.3, xc + EDGE - 0.3, y_vddc, 1.6)
+    for x in (xc - EDGE + 0.55, xc + EDGE - 0.55):      # VDDC down both edges to the holds' line
+        vline(c, "m4", x, ys_r + ROUTE_W + 0.5, y_vddc, 0.5)
+    for name in ("dl", "dr"):
+        lo, hi = terms[name]
+        xm = (lo[0] + lo[2]) / 2
+        vline(c, "m1", xm, y_ptap, hi[3], 0.6)
+    ports["VDDC"] = (xc, y_vddc)
+    return {"ports": ports, "top": y_top + 0.3, "ys_r": ys_r, "y_ptap": y_ptap, "tail_y": y_tl}
+
+
+# ---- the whole core -------------------------------------------------------------------------------
+
+NET_LABELS = {"tp_i": "ti_p", "tn_i": "ti_n", "tp_q": "tq_p", "tn_q": "tq_n"}
+
+
+def draw():
+    c = Cell("eucvec_vm")
+    a = unit_array(c, 0, 0)
+    xc = a["xc"]
+    y0 = a["top"] + 1.5
+    halves, dacs, logics, e_links = {}, {}, {}, {}
+    for side in "iq":
+        h = halves[side] = Half(c, xc, side)
+        d = dacs[side] = dac_half(h, y0, a["top"])
+        lg = logics[side] = logic_half(h, d["top"] + 2.3, d)
+        bits = {int(n[1]): v for n, v in lg["links"].items() if n.startswith("b")}
+        gate_links(h, d, {b: (out, mid) for b, (mid, out) in bits.items()}, lg["y_link"])
+        for route, name in (("p", "ep"), ("n", "en"), ("t", "et")):
+            e_links[(side, route)] = lg["links"][name][1]
+    y_r = max(lg["top"] for lg in logics.values()) + 1.0
+    up = upper(c, xc, y_r, e_links)
+    for side, h in halves.items():
+        d, lg = dacs[side], logics[side]
+        for route in "npt":                                   # enable links up to the routes
+            vline(h, "m3", e_links[(side, route)], lg["y_link"], y_r - 0.3, 0.3)
+        vline(h, "m3", U_DAC, d["top"] - 0.5, up["ys_r"] + 4.0, 0.3)      # dac link to the routes
+        vline(h, "m1", U_VSS, d["top"] - 0.5, up["y_ptap"], 0.5)         # VSS edge strip, whole height
+        hline(h, "m1", 11.0, U_VSS + 0.25, a["vss_y"][1], 0.26)          # to the array's tap row
+        via3(h, TRUNK_U + 7 * TRUNK_PITCH, d["top"] - 0.3)                # VCAS trunk to the m4 join
+    hline(c, "m4", xc - TRUNK_U - 7 * TRUNK_PITCH - 0.25, xc + TRUNK_U + 7 * TRUNK_PITCH + 0.25,
+          dacs["i"]["top"] - 0.3, 0.5)
+    # VBN: the array's bars joined on m4 down its left side
+    (xb, yb), _, (xt, yt), _ = a["vbn"]
+    for x, y in ((xb, yb), (xt, yt)):
+        stack(c, x, y, 4)
+    vline(c, "m4", xb, yb, yt, 0.5)
+    # ports, labelled on metal with the schematic's names, and the nets the benches read
+    ports = up["ports"]
+    for name in ("IP", "IM", "QP", "QM", "OUTP", "OUTN", "ITEST"):
+        c.label("m2", name, *ports[name])
+    c.label("m4", "VDDC", *ports["VDDC"])
+    c.label("m4", "VCAS", xc, dacs["i"]["top"] - 0.3)
+    c.label("m4", "VBN", xb, yb)
+    c.label("m1", "VSS", xc, up["y_ptap"])
+    for side, h in halves.items():
+        lg = logics[side]
+        h.label("m3", "VDD", U_VDD, lg["vdd_y"])
+        ax = side.upper()
+        for name, y in lg["tracks"].items():
+            pin = {"ep": f"E{ax}P", "en": f"E{ax}N", "et": f"E{ax}T"}.get(name, f"C{ax}{name[1:]}")
+            h.label("m2", pin, U_VSS + 0.5, y)
+        h.label("m3", f"dac_{side}", U_DAC, dacs[side]["top"] - 1.0)
+        for b in range(7):
+            h.label("m3", f"{side}s{b}", TRUNK_U + TRUNK_PITCH * b, a["top"] + 0.2)
+            h.label("m2", f"{side}c{b}", *dacs[side]["ic"][b])
+    for name, y in up["tail_y"].items():
+        if name in NET_LABELS:
+            c.label("m2", NET_LABELS[name], xc, y)
+    return c, {"ports": ports, "xc": xc}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", default="build/gds/eucvec_vm.gds")
+    args = parser.parse_args()
+    c, _ = draw()
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(c.cell)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(args.out)
+    (x0, y0), (x1, y1) = c.cell.bounding_box()
+    print(f"layout: {args.out}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
