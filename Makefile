@@ -2,14 +2,16 @@
 #   make            the generated files, gm/ID tables and decoder, then the 64-state .ac run at tt
 #   make test       the project's test: what .ci/run runs (build, pytest, signoff on each configuration)
 #   make generated  rewrite the committed generated files (table, vectors, words) from their generators
-#   make crossings  each block's shortest bench at the specification's crossings (outside CI)
+#   make crossings  each block's shortest bench and the whole circuit's benches at the specification's
+#                   crossings (outside CI); the table of every figure in build/crossings/crossings.md
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
+comma := ,
 
-.PHONY: all build gmid gen dec states test pytest signoff generated clean
+.PHONY: all build gmid gen dec states test pytest signoff generated crossings clean
 
 all: build states
 
@@ -55,6 +57,44 @@ signoff: build
 	exit $$status
 
 test: pytest signoff
+
+# The crossings of the specification's ranges, outside CI: crossings/eucvec_crossings.toml includes
+# signoff/eucvec.toml whole (cells, benches, post steps, rows) and adds only the crossing corners.
+# Each block's bench and the whole circuit's states, hd3, noise and cross benches run at the eight
+# crossings; the whole circuit's alone at the four VDDC skews (its benches take vddc_skew). signoff
+# judges the rows; scripts/crossings.py tabulates every figure. The table, signoff's row table and
+# its output go to build/crossings/crossings.md. Exit 1 if a run fails or a row is missed.
+CROSS_CONFIG := crossings/eucvec_crossings.toml
+CROSS_BENCHES := blk_bias,blk_s2d,blk_ppf,blk_buf,blk_vm,states,hd3,noise,cross
+CROSS_CORNERS := ss_hot_lv,ff_cold_hv,sf_tt,fs_tt,tt_rchigh_hot_lv,tt_rclow_cold_hv,ss_cold_rclow,ff_hot_rchigh
+VDDC_BENCHES := states,hd3,noise,cross
+VDDC_CORNERS := ss_cold_vddc_hi,ss_cold_vddc_lo,ff_hot_vddc_hi,ff_hot_vddc_lo
+CROSS_JOBS ?= 2
+CROSS_RUNS := build/signoff/crossings
+CROSS_TABLE := build/crossings/crossings.md
+
+crossings: build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@status=0; start=$$(date +%s); \
+	echo "signoff sim: $(CROSS_BENCHES) at $(CROSS_CORNERS)"; \
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(CROSS_BENCHES)) --corner $(CROSS_CORNERS) \
+	  -j $(CROSS_JOBS) --out $(CROSS_RUNS)/corners > build/crossings/corners.log 2>&1 || status=1; \
+	echo "signoff sim: $(VDDC_BENCHES) at $(VDDC_CORNERS)"; \
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(VDDC_BENCHES)) --corner $(VDDC_CORNERS) \
+	  -j $(CROSS_JOBS) --out $(CROSS_RUNS)/vddc > build/crossings/vddc.log 2>&1 || status=1; \
+	wall=$$(( $$(date +%s) - start )); \
+	{ echo "# eucvec crossings: every figure at every crossing (schematic netlists, ngspice)"; \
+	  echo; echo "Made by make crossings ($(CROSS_CONFIG)) on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), $$wall s at -j $(CROSS_JOBS):"; \
+	  echo; echo "    $(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(CROSS_BENCHES)) --corner $(CROSS_CORNERS) -j $(CROSS_JOBS) --out $(CROSS_RUNS)/corners"; \
+	  echo "    $(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(VDDC_BENCHES)) --corner $(VDDC_CORNERS) -j $(CROSS_JOBS) --out $(CROSS_RUNS)/vddc"; \
+	  echo; $(PYTHON) scripts/crossings.py $(CROSS_RUNS)/corners:$(CROSS_BENCHES):$(CROSS_CORNERS) \
+	    $(CROSS_RUNS)/vddc:$(VDDC_BENCHES):$(VDDC_CORNERS) || echo "TABLE FAILED"; \
+	  echo "## signoff's rows at the eight crossings"; echo; cat $(CROSS_RUNS)/corners/spec/table.md; \
+	  echo; echo "## signoff's rows at the VDDC skews"; echo; cat $(CROSS_RUNS)/vddc/spec/table.md; \
+	  echo; echo "## signoff's output"; echo; echo '```'; cat build/crossings/corners.log build/crossings/vddc.log; echo '```'; \
+	} > $(CROSS_TABLE) 2>&1 || status=1; \
+	grep -q "^TABLE FAILED" $(CROSS_TABLE) && status=1; \
+	cat $(CROSS_TABLE); echo "written to $(CROSS_TABLE); exit status $$status"; exit $$status
 
 clean:
 	rm -rf build

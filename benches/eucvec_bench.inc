@@ -5,8 +5,10 @@
 Xdut rfin outp outn iref itest vdd vddc 0
 + ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0 eip ein eit eqp eqn eqt eucvec
 vdd vdd 0 {vdd}
-* VDDC is the same rail as VDD, on its own pin so that the core's current can be read
-vddc vddc 0 {vdd}
+* VDDC is the same rail as VDD, on its own pin so that the core's current can be read. vddc_skew
+* is 0 at every CI corner; a corner's params may set it to the specification's 50 mV either way.
+.param vddc_skew = 0
+vddc vddc 0 {vdd + vddc_skew}
 * IREF: 100 uA with 1 Mohm in parallel, from the supply
 iref vdd iref 100u
 rref vdd iref 1Meg
