@@ -118,3 +118,289 @@ at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core)
   sweep bench's in the README.
 - The other budgets hold at tt: RMS phase error 0.67 deg (<= 3), NF 9.4 dB (<= 13), HD3 -53.4 dBc
   (<= -45), dac_margin_mv > 0 at every corner.
+
+## Crossings (outside CI)
+
+The specification's ranges (1.62-1.98 V, -40..85 C, process tt ss ff sf fs, passives low or high)
+allow corners that CI does not run. `make crossings` runs them from a configuration kept outside
+signoff/ that includes the CI configuration whole and adds only corners, so every bench, post step
+and row is CI's own and signoff judges them; the whole-circuit benches take VDDC as VDD plus
+vddc_skew (0 at every CI corner). Run on commit 2b59840, schematic netlists (eucvec_vm is not
+drawn), ngspice with the kit's models, the row with samples at 8 fixed seeds; 457 s at -j 2:
+
+    make crossings
+    signoff sim crossings/eucvec_crossings.toml blk_bias blk_s2d blk_ppf blk_buf blk_vm states hd3 noise cross --corner ss_hot_lv,ff_cold_hv,sf_tt,fs_tt,tt_rchigh_hot_lv,tt_rclow_cold_hv,ss_cold_rclow,ff_hot_rchigh -j 2 --out build/signoff/crossings/corners
+    signoff sim crossings/eucvec_crossings.toml states hd3 noise cross --corner ss_cold_vddc_hi,ss_cold_vddc_lo,ff_hot_vddc_hi,ff_hot_vddc_lo -j 2 --out build/signoff/crossings/vddc
+
+| crossing | process | VDD | temp | passives | VDDC |
+|---|---|---|---|---|---|
+| ss_hot_lv | ss | 1.62 V | 85 C | typical | VDD |
+| ff_cold_hv | ff | 1.98 V | -40 C | typical | VDD |
+| sf_tt, fs_tt | sf, fs | 1.8 V | 27 C | typical | VDD |
+| tt_rchigh_hot_lv | tt | 1.62 V | 85 C | high | VDD |
+| tt_rclow_cold_hv | tt | 1.98 V | -40 C | low | VDD |
+| ss_cold_rclow | ss | 1.62 V | -40 C | low | VDD |
+| ff_hot_rchigh | ff | 1.98 V | 85 C | high | VDD |
+| ss_cold_vddc_hi, _lo | ss | 1.62 V | -40 C | high | VDD + 50 mV, - 50 mV (whole circuit only) |
+| ff_hot_vddc_hi, _lo | ff | 1.98 V | 85 C | low | VDD + 50 mV, - 50 mV (whole circuit only) |
+
+Not run here: the itest and sweep benches (itest once at two crossings, below), and the extracted
+core (not drawn yet; the crossings are to be run again on it).
+
+**Verdict.** Every binding row is met at all twelve crossings (worst: RMS phase error 1.63 deg at
+ss_cold_vddc_lo, 1.79 with mismatch; gain variation 0.29 dB at ff_hot_rchigh; weakest gain
++17.8 dB at ff_hot_vddc_lo; HD3 -49.9 dBc at ff_cold_hv; NF 11.4 dB at ss_hot_lv; 8 of 8 steps and
+at most 2.7 ns settling everywhere). The one miss is a stretch row, which gates nothing: HD3 at most
+-50 dBc, -49.86 dBc at ff_cold_hv. No block stopped working, and no circuit was changed. What the
+crossings showed, with causes:
+
+- **PPF quadrature beyond its budget where the passives' corner and temperature add.** blk_ppf
+  iq_phase_err_deg is 1.85 / 1.78 / 1.84 / 1.92 deg at tt_rchigh_hot_lv / tt_rclow_cold_hv /
+  ss_cold_rclow / ff_hot_rchigh, against 0.83-0.88 at the other crossings and the 1.0 deg budget
+  share. Cause: the passives' temperature coefficient is positive, so res high at 85 C and res low
+  at -40 C reach past the CI corners, where temperature partly undoes the process corner. One R1
+  and one C1 of the PPF in a scratch deck (not kept) gave R1 C1 = 136 ps at tt, 172 (+26 %) at
+  ss_cold, 105 (-23 %) at ff_hot, but 182-183 ps (+34 %) with res high at 85 C and 98 ps (-28 %)
+  with res low at -40 C; the staggered poles (0.83 and 1.18 GHz) hold about +-25 %. In the whole
+  circuit the RMS phase error there is 1.00-1.33 deg (target 3.0, limit 4). Not changed: an ideal
+  nodal model of the two stages (a scratch script with the bench's source resistances and 65 fF
+  loads, no kit devices; it gives 0.88 deg at tt, 0.89 at -23 %, 1.95 at -28 % and 1.73 at +34 %,
+  near the kit's figures) puts the best stagger for the wider range at about 1.4 deg at tt and at
+  both ends: it would trade the typical corner for the crossings.
+- **A routed tail with no current floats (eucvec_vm; not edited).** In blk_vm the core's phase
+  against code steps by 1.2 deg at tt_rchigh_hot_lv (phase_c112 -0.22, phase_c96 -1.54 deg; a
+  scratch copy of the bench put the step between codes 112 and 108), and drifts the other way at
+  ss_hot_lv. Cause: the other axis at code 0 is routed to its + pair, as the decoder routes a zero
+  code, but carries no current, so its tail floats at a level set by leakage. At these two
+  crossings it settles within 3 mV of the outputs (under 25 uV at tt_rchigh_hot_lv), with the
+  pair's gates 0.30-0.38 V above it (VBCORE 1.50-1.52 V, outputs 1.14-1.20 V at low supply and high
+  load resistance, the LVT threshold lowest hot): the idle pair conducts in weak inversion between
+  OUTP and OUTN, and as the conducting axis moves the outputs, its Vds crosses zero (from -12 uV at
+  code 112 to +8 uV at 108), where the device model swaps source and drain and its small-signal
+  terms step. In a real state (the other axis at full scale: states 0, 16, 32, 48) holding that
+  tail at VDDC in a scratch deck moved the core's phase by +0.51 deg at ss_hot_lv and -0.53 deg at
+  tt_rchigh_hot_lv, against at most 0.06 deg at tt, ss_cold and ff_hot. It is within the budget's
+  1.0 deg for state-dependent loading; no row misses. Proposed mend: hold a routed tail at VDDC
+  while its axis code is 0, either in eucvec_vm (each route's hold device also on when the axis
+  code is zero) or in the decoder (no route for an axis at code 0, which changes the rule that such
+  an axis still routes as its quadrant says, and the one-hot checks).
+- **DAC headroom below the plan's 0.1 V.** The least Vds - Vdsat in the DAC stacks (states
+  dac_margin_mv) is 77 mV at ss_hot_lv, 93 at tt_rchigh_hot_lv and 99 at ss_cold_rclow (113 at
+  ss_cold in CI), and 52 mV with mismatch at ss_hot_lv and ss_cold_rclow. Cause: hot, the
+  cascode's Vdsat rises (0.103 V in blk_vm at ss_hot_lv) while its Vds (0.181 V) is set by VCAS
+  and the tail level, which do not follow temperature; with low resistors cold, VCAS (25 uA into a
+  poly resistor) falls and the unit's Vds with it (0.227 V against a Vdsat of 0.128 V at
+  ss_cold_rclow). The DACs still work: the ITEST row, run once at those two crossings with
+  `signoff sim crossings/eucvec_crossings.toml itest --corner ss_hot_lv,ss_cold_rclow -j 2 --out
+  build/signoff/crossings/itest`, gave itest_err_pct 0.131-0.157 % and 0.244-0.563 % over 8 samples
+  (limit 2 %, budget 1 %; 0.49 % at ff_hot in CI). Not changed: a larger VCAS resistor would move
+  every CI corner, and no row misses.
+- **HD3 is worst with fast devices or low resistors**: -49.86 dBc at ff_cold_hv, -50.70 at
+  tt_rclow_cold_hv, -51.44 at ss_cold_rclow (-50.1 at ff_hot in CI), and best hot with high
+  resistors (-65.45 at tt_rchigh_hot_lv). The core's load drop (VDD less the output DC in blk_vm)
+  is 0.33-0.40 V at the worst three and 0.48 V at tt_rchigh_hot_lv, the direction of the core's
+  (Vo/Vdrop)^2 law, though not in its order (ff_cold_hv has 0.395 V); the split of HD3 between the
+  stages was not run. Within the -45 dBc budget; the stretch row misses at ff_cold_hv by 0.14 dB.
+- **VDDC 50 mV from VDD** moves the RMS phase error by about 0.05 deg (ss_cold 1.52 / 1.63 deg
+  with VDDC high / low, against 1.57 in CI; ff_hot 0.74 / 0.72 against 0.73), HD3 by under
+  0.5 dB and NF by under 0.1 dB.
+- **Input match cold**: blk_s2d s11_db -10.5 dB at tt_rclow_cold_hv (input real part 36 ohm) and
+  -10.7 dB at ff_cold_hv, against -11.7 / -12.1 / -11.2 dB at tt / ss_cold / ff_hot (blk_s2d,
+  `signoff sim signoff/eucvec.toml blk_s2d --corner C`): cold, the common-gate device's gm + gmb
+  rises above 1/(50 ohm). No row holds S11.
+
+The figures of that run, as `make crossings` printed them (the tables of scripts/crossings.py and
+signoff's row tables):
+
+### blk_bias
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| vbn | 0.81243 | 0.80775 | 0.77029 | 0.84165 | 0.78846 | 0.83015 | 0.85254 | 0.76521 |
+| vcas | 1.1629 | 1.1341 | 1.111 | 1.1934 | 1.1857 | 1.1208 | 1.1187 | 1.1927 |
+| vbin | 1.1544 | 1.1405 | 1.1034 | 1.1899 | 1.1777 | 1.119 | 1.1161 | 1.1901 |
+| vbcore | 1.5005 | 1.3863 | 1.386 | 1.5134 | 1.5188 | 1.3712 | 1.3643 | 1.5452 |
+| ibias_ma | 0.36647 | 0.37192 | 0.3702 | 0.36949 | 0.36846 | 0.36977 | 0.35707 | 0.37999 |
+| unit_vds_rep | 0.39927 | 0.42918 | 0.42402 | 0.42168 | 0.45301 | 0.37065 | 0.30868 | 0.54944 |
+| tail_rep | 0.64853 | 0.61998 | 0.63463 | 0.64051 | 0.73376 | 0.53735 | 0.48111 | 0.81537 |
+| s2d_tail_rep | 0.34744 | 0.35151 | 0.34954 | 0.35035 | 0.40184 | 0.29454 | 0.26231 | 0.44525 |
+
+### blk_s2d
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| idd_ma | 2.7358 | 3.8687 | 3.1152 | 3.0308 | 2.5824 | 3.802 | 3.0402 | 3.203 |
+| vout_dc | 0.87223 | 1.2186 | 1.0445 | 1.0501 | 0.86014 | 1.2383 | 0.90545 | 1.1825 |
+| voutn_dc | 0.9019 | 0.8372 | 0.95106 | 0.98576 | 0.82139 | 1.0915 | 0.99636 | 0.88147 |
+| vs_dc | 0.35567 | 0.36406 | 0.36033 | 0.35769 | 0.36102 | 0.35552 | 0.34255 | 0.37885 |
+| s2d_gain_db | 16.682 | 19.154 | 17.614 | 17.335 | 16.163 | 18.785 | 18.009 | 16.821 |
+| s2i_gain_db | 11.748 | 14.239 | 12.69 | 12.414 | 11.223 | 13.943 | 13.191 | 11.831 |
+| s11_db | -12.259 | -10.688 | -11.78 | -11.65 | -11.676 | -10.532 | -10.937 | -11.479 |
+| zin_re | 47.63 | 37.263 | 44.897 | 44.312 | 52.892 | 36.343 | 37.261 | 51.507 |
+| iq_phase_err_deg | 0.83345 | 0.87978 | 0.87569 | 0.87569 | 1.8542 | 1.7784 | 1.8438 | 1.9215 |
+| iq_amp_err_db | 0 | 0 | 0 | 3.8573e-15 | 1.9287e-15 | 5.786e-15 | 1.9287e-15 | 2.893e-15 |
+| s2d_cm_db | -28.711 | -26.707 | -33.356 | -36.979 | -42.572 | -31.465 | -25.666 | -25.845 |
+| nf_db | 9.4281 | 6.2597 | 7.9978 | 8.2084 | 9.2093 | 6.7975 | 7.408 | 8.5842 |
+| nf_s2d_db | 5.362 | 2.8602 | 4.2099 | 4.2448 | 5.1001 | 3.3695 | 3.7903 | 4.476 |
+| vout_ppd_mv | 319.84 | 318.92 | 319.45 | 319.46 | 319.39 | 319.54 | 319.76 | 318.99 |
+| hd3_dbc | -66.444 | -65.991 | -67.875 | -66.634 | -63.706 | -71.663 | -66.521 | -65.076 |
+
+### blk_ppf
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| ppf_gain_db | -4.9336 | -4.9159 | -4.9246 | -4.9202 | -4.9394 | -4.842 | -4.8176 | -4.9895 |
+| ppf_q_gain_db | -4.9336 | -4.9159 | -4.9246 | -4.9202 | -4.9394 | -4.842 | -4.8176 | -4.9895 |
+| iq_phase_deg | 90.833 | 90.88 | 90.876 | 90.876 | 88.146 | 88.222 | 88.156 | 88.078 |
+| iq_phase_err_deg | 0.83345 | 0.87978 | 0.87569 | 0.87569 | 1.8542 | 1.7784 | 1.8438 | 1.9215 |
+| iq_amp_err_db | 5.786e-15 | 3.8573e-15 | 0 | 5.786e-15 | 0 | 3.8573e-15 | 1.9287e-15 | 0 |
+| zin_diff_re | 579.43 | 564.12 | 571.07 | 571.1 | 596.76 | 546.94 | 545.8 | 598.57 |
+
+### blk_buf
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| buf_idd_ma | 2.3973 | 2.5423 | 2.4996 | 2.4524 | 2.4265 | 2.514 | 2.3687 | 2.5598 |
+| vout_dc | 0.41577 | 0.85641 | 0.67248 | 0.57799 | 0.47285 | 0.77428 | 0.3803 | 0.88581 |
+| buf_gain_db | -1.5994 | -1.5046 | -1.424 | -1.4929 | -1.5997 | -1.3288 | -1.5163 | -1.6445 |
+
+### blk_vm
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| vbc | 1.5005 | 1.3863 | 1.386 | 1.5134 | 1.5188 | 1.3712 | 1.3643 | 1.5452 |
+| tail_v | 0.61482 | 0.63188 | 0.62744 | 0.62505 | 0.6859 | 0.54998 | 0.4669 | 0.80605 |
+| dac_i_v | 0.55082 | 0.61852 | 0.59842 | 0.58994 | 0.61378 | 0.53381 | 0.43542 | 0.77138 |
+| outdc | 1.2043 | 1.5848 | 1.3934 | 1.3941 | 1.1411 | 1.6459 | 1.2922 | 1.4936 |
+| unit_vds | 0.32379 | 0.31653 | 0.33314 | 0.31792 | 0.37414 | 0.26673 | 0.22723 | 0.42345 |
+| unit_vdsat | 0.1906 | 0.12242 | 0.15844 | 0.15817 | 0.18651 | 0.12512 | 0.12784 | 0.18291 |
+| cas_vds | 0.18058 | 0.28862 | 0.24372 | 0.24339 | 0.19177 | 0.25339 | 0.18351 | 0.32386 |
+| cas_vdsat | 0.10313 | 0.059501 | 0.081619 | 0.082218 | 0.098689 | 0.063988 | 0.069395 | 0.089254 |
+| steer_mv | 44.523 | 11.46 | 19.628 | 26.715 | 45.921 | 11.804 | 22.832 | 22.096 |
+| route_mv | 64.005 | 13.358 | 29.02 | 35.11 | 72.122 | 16.162 | 31.471 | 34.675 |
+| vm_gain_db | 8.9399 | 10.224 | 9.8217 | 9.7695 | 9.3725 | 9.6382 | 9.4285 | 9.7429 |
+| itest_ma_i | 1.6202 | 1.6025 | 1.6193 | 1.6162 | 1.6365 | 1.5888 | 1.5674 | 1.6519 |
+| itest_err_pct_i | 0.026353 | 0.064877 | 0.048796 | 0.04489 | 0.13204 | 0.11413 | 0.29526 | 0.33602 |
+| vm_gain_q_db | 8.9399 | 10.224 | 9.8217 | 9.7695 | 9.3725 | 9.6382 | 9.4285 | 9.7429 |
+| iq_gain_err_db | 4.7641e-07 | 2.241e-07 | 1.9406e-06 | 3.0846e-06 | 8.6601e-07 | 2.2565e-06 | 4.4842e-06 | 2.0178e-06 |
+| itest_err_pct_q | 0.026353 | 0.064877 | 0.048796 | 0.04489 | 0.13204 | 0.11413 | 0.29526 | 0.33602 |
+| itest_err_pct | 0.026353 | 0.064877 | 0.048796 | 0.04489 | 0.13204 | 0.11413 | 0.29526 | 0.33602 |
+| gm_ms_c127 | 7.0999 | 9.8944 | 8.2755 | 8.3401 | 7.3232 | 9.4554 | 8.8521 | 7.912 |
+| gain_c127 | 2.799 | 3.2447 | 3.098 | 3.0795 | 2.9419 | 3.0332 | 2.9609 | 3.07 |
+| phase_c127 | 4.6925e-05 | -4.0041e-05 | -3.5702e-05 | -1.777e-05 | 3.9068e-05 | -2.0464e-05 | 1.2468e-05 | 2.525e-05 |
+| icore_ma_c127 | 1.6206 | 1.6036 | 1.6201 | 1.6169 | 1.6387 | 1.587 | 1.5628 | 1.6575 |
+| gm_ms_c112 | 6.7446 | 9.344 | 7.8292 | 7.8939 | 6.972 | 8.9408 | 8.4 | 7.4582 |
+| gain_c112 | 2.712 | 3.1253 | 2.9794 | 2.963 | 2.9008 | 2.9069 | 2.8426 | 2.9659 |
+| phase_c112 | 0.15512 | -0.18059 | -0.13177 | -0.14891 | -0.22262 | -0.11404 | -0.08825 | -0.17825 |
+| icore_ma_c112 | 1.4297 | 1.4145 | 1.4291 | 1.4264 | 1.4455 | 1.4 | 1.3788 | 1.4621 |
+| gm_ms_c96 | 6.2796 | 8.6573 | 7.2639 | 7.326 | 6.4945 | 8.2973 | 7.828 | 6.8832 |
+| gain_c96 | 2.5787 | 2.9665 | 2.8177 | 2.8033 | 2.7719 | 2.7423 | 2.6859 | 2.8156 |
+| phase_c96 | 0.33343 | -0.41973 | -0.30812 | -0.34746 | -1.5363 | -0.26603 | -0.20513 | -0.42979 |
+| icore_ma_c96 | 1.2259 | 1.2128 | 1.2254 | 1.223 | 1.2394 | 1.2004 | 1.1824 | 1.2536 |
+| gm_ms_c90 | 6.0793 | 8.3689 | 7.0245 | 7.0848 | 6.2861 | 8.0265 | 7.5852 | 6.6405 |
+| gain_c90 | 2.5159 | 2.8968 | 2.7461 | 2.7324 | 2.7146 | 2.671 | 2.6173 | 2.7473 |
+| phase_c90 | 0.34917 | -0.5249 | -0.38605 | -0.43481 | -1.5777 | -0.33307 | -0.2567 | -0.54499 |
+| icore_ma_c90 | 1.1495 | 1.1372 | 1.1489 | 1.1467 | 1.1621 | 1.1256 | 1.1087 | 1.1753 |
+| gm_ms_c80 | 5.7099 | 7.8451 | 6.5875 | 6.6438 | 5.8998 | 7.5336 | 7.1406 | 6.1996 |
+| gain_c80 | 2.3938 | 2.7657 | 2.6112 | 2.5983 | 2.5986 | 2.5381 | 2.489 | 2.6169 |
+| phase_c80 | 0.30176 | -0.72336 | -0.53351 | -0.59954 | -1.6368 | -0.45975 | -0.35447 | -0.76809 |
+| icore_ma_c80 | 1.022 | 1.011 | 1.0215 | 1.0195 | 1.0331 | 1.0007 | 0.98578 | 1.0449 |
+| gm_ms_c66 | 5.1082 | 7.0073 | 5.8841 | 5.9325 | 5.2687 | 6.7423 | 6.4201 | 5.4963 |
+| gain_c66 | 2.1823 | 2.5442 | 2.3835 | 2.3716 | 2.3892 | 2.3169 | 2.2738 | 2.3937 |
+| phase_c66 | 0.13053 | -1.0619 | -0.78593 | -0.88038 | -1.6701 | -0.6762 | -0.52305 | -1.1591 |
+| icore_ma_c66 | 0.84341 | 0.83432 | 0.84296 | 0.84135 | 0.85253 | 0.82587 | 0.81361 | 0.86231 |
+| gm_ms_c64 | 5.0132 | 6.8762 | 5.7737 | 5.8208 | 5.1691 | 6.6183 | 6.3064 | 5.3868 |
+| gain_c64 | 2.1478 | 2.5083 | 2.3467 | 2.3348 | 2.3543 | 2.2814 | 2.239 | 2.3573 |
+| phase_c64 | 0.098715 | -1.1174 | -0.82734 | -0.92636 | -1.6713 | -0.71167 | -0.5509 | -1.2239 |
+| icore_ma_c64 | 0.81789 | 0.80907 | 0.81745 | 0.81589 | 0.82672 | 0.80088 | 0.78901 | 0.83621 |
+| gm_ms_c48 | 4.1582 | 5.7062 | 4.7858 | 4.8204 | 4.2738 | 5.5069 | 5.2799 | 4.4163 |
+| gain_c48 | 1.8254 | 2.1706 | 2.0042 | 1.9928 | 2.0198 | 1.952 | 1.9166 | 2.0165 |
+| phase_c48 | -0.22071 | -1.6458 | -1.2228 | -1.3647 | -1.8218 | -1.0505 | -0.82017 | -1.8447 |
+| icore_ma_c48 | 0.61363 | 0.60702 | 0.61332 | 0.61215 | 0.6202 | 0.60091 | 0.59206 | 0.62737 |
+| gm_ms_c32 | 3.0986 | 4.2675 | 3.5688 | 3.5884 | 3.1705 | 4.1323 | 3.992 | 3.2463 |
+| gain_c32 | 1.3998 | 1.712 | 1.5506 | 1.5397 | 1.5617 | 1.5172 | 1.4896 | 1.561 |
+| phase_c32 | -0.69969 | -2.3969 | -1.7892 | -1.9894 | -2.4119 | -1.5371 | -1.218 | -2.7251 |
+| icore_ma_c32 | 0.40923 | 0.40485 | 0.40905 | 0.40826 | 0.41357 | 0.4008 | 0.39493 | 0.41841 |
+| gm_ms_c16 | 1.7592 | 2.4458 | 2.0324 | 2.0374 | 1.788 | 2.3819 | 2.3245 | 1.81 |
+| gain_c16 | 0.82364 | 1.0532 | 0.92611 | 0.91686 | 0.92629 | 0.91586 | 0.89937 | 0.92937 |
+| phase_c16 | -1.5638 | -3.6268 | -2.7568 | -3.0386 | -3.5464 | -2.3726 | -1.9378 | -4.1437 |
+| icore_ma_c16 | 0.20469 | 0.20253 | 0.20464 | 0.20424 | 0.20684 | 0.20053 | 0.19761 | 0.20931 |
+| gm_ms_c8 | 0.94592 | 1.3285 | 1.0966 | 1.097 | 0.9557 | 1.3032 | 1.2813 | 0.95939 |
+| gain_c8 | 0.45284 | 0.59892 | 0.51503 | 0.50875 | 0.51077 | 0.51621 | 0.50748 | 0.51289 |
+| phase_c8 | -2.5939 | -4.8265 | -3.8206 | -4.1541 | -4.7405 | -3.291 | -2.7891 | -5.6038 |
+| icore_ma_c8 | 0.10237 | 0.10131 | 0.10236 | 0.10215 | 0.10343 | 0.10032 | 0.098851 | 0.10469 |
+| gm_ms_c0 | 4.4878e-06 | 3.6282e-06 | 3.1676e-06 | 1.6781e-06 | 2.47e-06 | 3.4444e-06 | 3.223e-06 | 6.361e-10 |
+| gain_c0 | 0.0011412 | 0.0015791 | 0.0014533 | 0.0012034 | 0.00057418 | 0.0013628 | 0.0013995 | 8.0032e-05 |
+| phase_c0 | -91.561 | -94.406 | -92.869 | -93.302 | -94.268 | -92.435 | -91.796 | 84.925 |
+| icore_ma_c0 | 1.5221e-06 | 8.5111e-07 | 8.5832e-07 | 8.6467e-07 | 1.5444e-06 | 8.1647e-07 | 7.0772e-07 | 1.7761e-06 |
+| dac_margin_mv | 77.448 | 194.11 | 162.1 | 159.74 | 93.078 | 141.61 | 99.385 | 234.6 |
+| gain45_db | 8.6539 | 9.3407 | 9.2302 | 9.184 | 8.8272 | 9.1 | 9.1441 | 8.8174 |
+| phase45_deg | 47.035 | 46.416 | 46.15 | 46.298 | 47.006 | 45.978 | 45.863 | 46.848 |
+
+### states
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh | ss_cold_vddc_hi | ss_cold_vddc_lo | ff_hot_vddc_hi | ff_hot_vddc_lo |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| phase_rms_deg | 0.77247 | 0.78584 | 0.67992 | 0.67558 | 1.1327 | 1.0053 | 1.3328 | 1.0231 | 1.5222 | 1.6261 | 0.73742 | 0.71796 |
+| phase_err_max_deg | 2.0507 | 1.6842 | 1.4999 | 1.5868 | 2.6349 | 2.0812 | 2.5679 | 2.2563 | 2.6352 | 2.819 | 1.5283 | 1.496 |
+| gain_var_rms_db | 0.11083 | 0.27125 | 0.18371 | 0.1817 | 0.12569 | 0.1848 | 0.12675 | 0.28622 | 0.097491 | 0.078727 | 0.28368 | 0.27733 |
+| gain_min_db | 18.835 | 21.963 | 20.412 | 20.03 | 19.14 | 21.451 | 20.21 | 19.174 | 22.45 | 22.352 | 17.813 | 17.761 |
+| dac_margin_mv | 77.448 | 194.07 | 162.06 | 159.74 | 93.078 | 141.61 | 99.385 | 234.09 | 114.58 | 111.51 | 131.04 | 130.48 |
+| phase_rms_deg, 8 mismatch samples | 0.60736..0.82387 | 0.66114..0.92135 | 0.56897..0.79638 | 0.58209..0.78651 | 1.0875..1.2191 | 0.89343..1.1227 | 1.1369..1.4739 | 0.9989..1.1201 | 1.2573..1.682 | 1.3362..1.7919 | 0.68064..0.91571 | 0.66593..0.8942 |
+| phase_err_max_deg, 8 mismatch samples | 1.6175..2.1002 | 1.6028..1.7885 | 1.4102..1.5912 | 1.4959..1.667 | 2.8811..3.1708 | 1.8779..2.2728 | 2.4106..2.8574 | 2.099..2.4951 | 2.4047..2.8659 | 2.5328..3.0526 | 1.2683..1.9008 | 1.2355..1.8728 |
+| gain_var_rms_db, 8 mismatch samples | 0.11022..0.12837 | 0.25956..0.28806 | 0.17236..0.20281 | 0.1699..0.20158 | 0.10966..0.14979 | 0.1716..0.20621 | 0.11684..0.14706 | 0.27071..0.31474 | 0.085424..0.12305 | 0.066974..0.11138 | 0.27099..0.30169 | 0.26429..0.29665 |
+| gain_min_db, 8 mismatch samples | 18.466..18.884 | 21.871..22.048 | 20.174..20.488 | 19.779..20.094 | 18.903..19.203 | 21.216..21.569 | 19.842..20.297 | 19.031..19.223 | 22.118..22.515 | 21.997..22.396 | 17.64..17.847 | 17.588..17.794 |
+| dac_margin_mv, 8 mismatch samples | 52.544..83.003 | 139.71..192.14 | 114.06..149 | 109.03..147.68 | 66.897..105.25 | 90.93..137.83 | 51.968..95.495 | 185.98..221.41 | 81.245..114.93 | 77.604..111.45 | 82.445..125.92 | 81.9..125.37 |
+
+### hd3
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh | ss_cold_vddc_hi | ss_cold_vddc_lo | ff_hot_vddc_hi | ff_hot_vddc_lo |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| hd3_dbc | -56.752 | -49.855 | -53.093 | -53.687 | -65.454 | -50.699 | -51.439 | -56.524 | -56.713 | -57.33 | -50.127 | -50.131 |
+| out_vppd_mv | 198.43 | 198.38 | 198.58 | 198.54 | 198.1 | 198.25 | 198.2 | 198.8 | 198.86 | 198.77 | 198.03 | 198.01 |
+
+### noise
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh | ss_cold_vddc_hi | ss_cold_vddc_lo | ff_hot_vddc_hi | ff_hot_vddc_lo |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nf_state0_db | 11.136 | 7.2635 | 9.3295 | 9.5383 | 10.884 | 7.8081 | 8.6008 | 10.184 | 7.9446 | 7.9639 | 10.608 | 10.619 |
+| nf_state8_db | 11.359 | 7.3128 | 9.4642 | 9.6711 | 11.05 | 7.6625 | 8.4397 | 10.359 | 7.9126 | 7.9351 | 10.765 | 10.775 |
+| nf_db | 11.359 | 7.3128 | 9.4642 | 9.6711 | 11.05 | 7.8081 | 8.6008 | 10.359 | 7.9446 | 7.9639 | 10.765 | 10.775 |
+
+### cross
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh | ss_cold_vddc_hi | ss_cold_vddc_lo | ff_hot_vddc_hi | ff_hot_vddc_lo |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| steps_ok | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
+| settle_ns | 2.6 | 2.2 | 2.5 | 2.5 | 2.5 | 2.4 | 2.7 | 2.3 | 2.6 | 2.6 | 2.4 | 2.4 |
+
+### signoff's rows at the eight crossings
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RMS phase error over all 64 states, .ac at 1 GHz, mean offset removed | at most 4 | 1.3328 | deg | ss_cold_rclow | 0.67558 | 1.3328 | met on the schematic |
+| RMS phase error over all 64 states with mismatch, fixed seeds | at most 4 | 1.4739 | deg | ss_cold_rclow sample 7 | 0.56897 | 1.4739 | met on the schematic |
+| RMS phase error, stretch | at most 2 | 1.3328 | deg | ss_cold_rclow | 0.67558 | 1.3328 | met on the schematic (stretch) |
+| RMS gain variation across the 64 states | at most 0.8 | 0.28622 | dB | ff_hot_rchigh | 0.11083 | 0.28622 | met on the schematic |
+| Gain of the weakest state, RFIN pin to the differential output at the next-stage load | at least -4 | 18.835 | dB | ss_hot_lv | 18.835 | 21.963 | met on the schematic |
+| HD3 at 200 mVppd differential output, 45 degree state, transient | at most -40 | -49.855 | dBc | ff_cold_hv | -65.454 | -49.855 | met on the schematic |
+| HD3, stretch | at most -50 | -49.855 | dBc | ff_cold_hv | -65.454 | -49.855 | missed on the schematic (stretch) |
+| Spot noise figure at 1 GHz from .noise, referred to 50 ohm, worst of the 0 and 45 degree states | at most 15 | 11.359 | dB | ss_hot_lv | 7.3128 | 11.359 | met on the schematic |
+| Steps of the words 0,15,16,31,32,47,48,63,0 whose output phase moves as the word within 5.625 degrees | at least 8 | 8 |  | ss_hot_lv | 8 | 8 | met on the schematic |
+| Settling of the output phase to within 1 deg after the clock edge that loads a word, the words 0,15,16,31,32,47,48,63,0 | at most 10 | 2.7 | ns | ss_cold_rclow | 2.2 | 2.7 | met on the schematic |
+
+### signoff's rows at the VDDC skews
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RMS phase error over all 64 states, .ac at 1 GHz, mean offset removed | at most 4 | 1.6261 | deg | ss_cold_vddc_lo | 0.71796 | 1.6261 | met on the schematic |
+| RMS phase error over all 64 states with mismatch, fixed seeds | at most 4 | 1.7919 | deg | ss_cold_vddc_lo sample 7 | 0.66593 | 1.7919 | met on the schematic |
+| RMS phase error, stretch | at most 2 | 1.6261 | deg | ss_cold_vddc_lo | 0.71796 | 1.6261 | met on the schematic (stretch) |
+| RMS gain variation across the 64 states | at most 0.8 | 0.28368 | dB | ff_hot_vddc_hi | 0.078727 | 0.28368 | met on the schematic |
+| Gain of the weakest state, RFIN pin to the differential output at the next-stage load | at least -4 | 17.761 | dB | ff_hot_vddc_lo | 17.761 | 22.45 | met on the schematic |
+| HD3 at 200 mVppd differential output, 45 degree state, transient | at most -40 | -50.127 | dBc | ff_hot_vddc_hi | -57.33 | -50.127 | met on the schematic |
+| HD3, stretch | at most -50 | -50.127 | dBc | ff_hot_vddc_hi | -57.33 | -50.127 | met on the schematic (stretch) |
+| Spot noise figure at 1 GHz from .noise, referred to 50 ohm, worst of the 0 and 45 degree states | at most 15 | 10.775 | dB | ff_hot_vddc_lo | 7.9446 | 10.775 | met on the schematic |
+| Steps of the words 0,15,16,31,32,47,48,63,0 whose output phase moves as the word within 5.625 degrees | at least 8 | 8 |  | ss_cold_vddc_hi | 8 | 8 | met on the schematic |
+| Settling of the output phase to within 1 deg after the clock edge that loads a word, the words 0,15,16,31,32,47,48,63,0 | at most 10 | 2.6 | ns | ss_cold_vddc_hi | 2.4 | 2.6 | met on the schematic |
+
