@@ -119,13 +119,13 @@ at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core)
 - The other budgets hold at tt: RMS phase error 0.67 deg (<= 3), NF 9.4 dB (<= 13), HD3 -53.4 dBc
   (<= -45), dac_margin_mv > 0 at every corner.
 
-## Crossings (outside CI)
+## Crossings
 
 The specification's ranges (1.62-1.98 V, -40..85 C, process tt ss ff sf fs, passives low or high)
-allow corners that CI does not run. `make crossings` runs them from a configuration kept outside
-signoff/ that includes the CI configuration whole and adds only corners, so every bench, post step
-and row is CI's own and signoff judges them; the whole-circuit benches take VDDC as VDD plus
-vddc_skew (0 at every CI corner). Run on commit 2b59840, schematic netlists (eucvec_vm is not
+allow corners that CI does not run. `make crossings` runs them outside CI from a configuration kept
+outside signoff/ that includes the CI configuration whole and adds only corners, so every bench,
+post step and row is CI's own and signoff judges them; the whole-circuit benches take VDDC as VDD
+plus vddc_skew (0 at every CI corner). Run on commit 2b59840, schematic netlists (eucvec_vm is not
 drawn), ngspice with the kit's models, the row with samples at 8 fixed seeds; 457 s at -j 2:
 
     make crossings
