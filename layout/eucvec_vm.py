@@ -817,7 +817,7 @@ def upper(c, xc, y_r, e_links):
     ys_r = y_r + 3.0
     y_tl = {name: ys_r + 6.4 + 1.0 * k for k, name in enumerate(TAIL_LINES)}
     y_bus = {name: ys_r + 11.6 + BUS_PITCH * k for k, name in enumerate(BUS)}
-    ys_p = ys_r + 16.2
+    ys_p = y_bus["VSS_hi"] + 1.0
     halves = {side: Half(c, xc, side) for side in "iq"}
     # route switches, enable links (the n and t ones jog on m4), VSS tap below them
     for axis, h in halves.items():

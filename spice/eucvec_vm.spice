@@ -17,8 +17,6 @@
 * 0.32 V gave -46.8 dBc at 247 mVppd in the 45 deg state (tt); 0.4 V gives -51.3 (tt), -48.1 (ff_hot).
 XRLP VDDC OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=3.15
 XRLN VDDC OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=3.15
-Cw_outp OUTP VSS 15f $ estimated wire load
-Cw_outn OUTN VSS 15f $ estimated wire load
 
 * ---- four LVT pairs, W = 1.625 x 16 = 26 um, L = 0.15 each side: 0.8 mA a side at full axis is
 * 30.8 uA/um (gm/ID nfet_01v8_lvt L0.15 vsb0.6: gm/ID 10.4 at 29 uA/um, Vgs 0.82 V), keeping
@@ -32,10 +30,11 @@ XMQP1 OUTN QP tq_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 a
 XMQP2 OUTP QM tq_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 XMQN1 OUTP QP tq_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 XMQN2 OUTN QM tq_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
-Cw_tip ti_p VSS 10f $ estimated wire load
-Cw_tin ti_n VSS 10f $ estimated wire load
-Cw_tqp tq_p VSS 10f $ estimated wire load
-Cw_tqn tq_n VSS 10f $ estimated wire load
+* dummy gates at both ends of each pair's two islands (layout/eucvec_vm.py): off, on the tail
+XMDip ti_p VSS ti_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=4 mult=4 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
+XMDin ti_n VSS ti_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=4 mult=4 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
+XMDqp tq_p VSS tq_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=4 mult=4 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
+XMDqn tq_n VSS tq_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=4 mult=4 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 
 * ---- route switches: nfet_01v8 W = 10 x 8 = 80 um, L = 0.15, gate at VDD, source near 0.55 V: about
 * 20 ohm, 31 mV at 1.6 mA (53 mV at ss_cold), a small part of the stack; holds: pfet W=1 L=0.15 pull an idle
@@ -75,8 +74,6 @@ XPEqt1 eqtb EQT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XNEqt2 eqton eqtb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPEqt2 eqton eqtb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRqt ITEST eqton dac_q VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Cw_daci dac_i VSS 30f $ estimated wire load (DAC array to the core)
-Cw_dacq dac_q VSS 30f $ estimated wire load (DAC array to the core)
 
 * ---- DACs: bit b is one kit instance of 2^b units sharing their nodes, m=2^b mult=2^b (R7, R8).
 * unit  XMU: nfet_01v8 W=1.68 L=0.5 on VBN: the contract's 8 uA/um holds at Vds = Vgs, but at the
@@ -204,4 +201,6 @@ XNAq0 qoff0 CQ0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XPAq0 qoff0 CQ0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNBq0 qon0 qoff0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBq0 qon0 qoff0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the unit array's dummy ring (68 sites) and its two spare sites: drain and source on VSS, gate on VBN
+XMUdum VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 m=70 mult=70 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends eucvec_vm
