@@ -2,6 +2,7 @@
 #   make            the generated files, gm/ID tables and decoder, then the 64-state .ac run at tt
 #   make test       the project's test: what .ci/run runs (build, pytest, signoff on each configuration)
 #   make generated  rewrite the committed generated files (table, vectors, words) from their generators
+#   make layout     the drawn core: build/gds/eucvec_vm.gds, and its extracted netlist in build/pex
 #   make crossings  each block's shortest bench and the whole circuit's benches at the specification's
 #                   crossings (outside CI); the table of every figure in build/crossings/crossings.md
 SHELL := /bin/bash
@@ -11,11 +12,28 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
 comma := ,
 
-.PHONY: all build gmid gen dec states test pytest signoff generated crossings clean
+.PHONY: all build deps gmid gen dec layout states test pytest signoff generated crossings clean
 
 all: build states
 
-build: gmid gen dec
+build: deps gmid gen dec layout
+
+# the Python packages that the build imports, once (requirements.txt)
+deps: build/.deps
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The drawn core (layout/eucvec_vm.py, gdstk) and its extracted netlist: Magic's extraction through
+# signoff, with each group of parallel fingers merged into one instance as the schematic has them
+# (scripts/merge_parallel.py); signoff's pex check holds that netlist to the schematic.
+layout: build/pex/eucvec_vm.spice
+build/gds/eucvec_vm.gds: layout/eucvec_vm.py build/.deps
+	$(PYTHON) layout/eucvec_vm.py --out $@
+build/pex/eucvec_vm.spice: build/gds/eucvec_vm.gds spice/eucvec_vm.spice scripts/merge_parallel.py layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml eucvec_vm
+	$(PYTHON) scripts/merge_parallel.py build/extracted/eucvec_vm.spice $@
 
 # gm/ID tables for sizing (build output, not committed: no script or bench reads them). The stamp's
 # name changed when the tables left the repository, so a tree that had them rebuilds them.
