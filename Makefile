@@ -3,13 +3,14 @@
 #   make test       the project's test: what .ci/run runs (build, pytest, signoff on each configuration)
 #   make generated  rewrite the committed generated files (table, vectors, words) from their generators
 #   make crossings  each block's shortest bench at the specification's crossings (outside CI)
+#   make montecarlo 100 mismatch samples of the states bench at tt and ss_cold (outside CI)
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
 
-.PHONY: all build gmid gen dec states test pytest signoff generated clean
+.PHONY: all build gmid gen dec states montecarlo test pytest signoff generated clean
 
 all: build states
 
@@ -35,6 +36,25 @@ build/dec.vvp: rtl/eucvec_dec.sv rtl/eucvec_table.svh
 states:
 	$(SIGNOFF) sim signoff/eucvec.toml states --corner tt
 	$(PYTHON) -m meas.phase --table build/signoff/eucvec.sim.states/spec/states/tt/states.txt
+
+# Mismatch outside CI: MC_SAMPLES fixed-seed samples of the states bench at each of MC_CORNERS
+# (signoff's seeds: its first 8 are those of the mismatch rows). --corner puts every row at that
+# corner, so the rows phase_rms_mismatch (states.phase_rms_deg) and gain_var_rms_mismatch_corners
+# (states.gain_var_rms_db) carry the samples there; meas.montecarlo prints the mean, sigma and worst
+# of each from signoff's spec/values.csv, and fails if a sample is missing or garbled. signoff sim
+# exits 1 when a sample misses a row: the statistics are still printed, the target then fails.
+MC_SAMPLES ?= 100
+MC_CORNERS ?= tt ss_cold
+MC_JOBS ?= 2
+montecarlo: build
+	@mkdir -p build/signoff; status=0; for corner in $(MC_CORNERS); do \
+	  out=build/signoff/montecarlo-$$corner; \
+	  $(SIGNOFF) sim signoff/eucvec.toml states --corner $$corner --samples $(MC_SAMPLES) -j $(MC_JOBS) \
+	    --out $$out > $$out.log 2>&1 || { echo "signoff sim at $$corner failed or a row was missed: $$out.log"; status=1; }; \
+	  grep "mismatch:" $$out.log || status=1; \
+	  $(PYTHON) -m meas.montecarlo $$out/spec/values.csv --corner $$corner --samples $(MC_SAMPLES) \
+	    --row phase_rms_mismatch --row gain_var_rms_mismatch_corners || status=1; \
+	done; exit $$status
 
 generated: gen
 	cp $(GEN)/rtl/eucvec_table.svh rtl/

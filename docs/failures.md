@@ -118,3 +118,39 @@ at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core)
   sweep bench's in the README.
 - The other budgets hold at tt: RMS phase error 0.67 deg (<= 3), NF 9.4 dB (<= 13), HD3 -53.4 dBc
   (<= -45), dac_margin_mv > 0 at every corner.
+
+## Mismatch at the extremes
+
+The locked mismatch row (phase_rms_mismatch) draws its 8 fixed-seed samples at tt alone. Two of
+the project's rows in signoff/eucvec.toml hold the same 8 seeds at ss_cold and ff_hot, for the RMS
+phase error (phase_rms_mismatch_corners, at most 4 deg) and the RMS gain variation
+(gain_var_rms_mismatch_corners, at most 0.8 dB). First run, schematic, from
+`signoff sim signoff/eucvec.toml states --corner ss_cold -j 2 --out build/signoff/hmc-ss_cold`
+and the same with `--corner ff_hot`:
+
+| corner | RMS phase error, 8 samples | RMS gain variation, 8 samples | nominal (no mismatch) |
+|---|---|---|---|
+| ss_cold | 1.29-1.73 deg (sigma 0.14) | 0.077-0.118 dB (sigma 0.013) | 1.57 deg, 0.089 dB |
+| ff_hot | 0.67-0.91 deg (sigma 0.073) | 0.268-0.299 dB (sigma 0.010) | 0.73 deg, 0.281 dB |
+
+Both rows are met at both corners. No row holds the gain variation with mismatch at tt; the Monte
+Carlo run below covers it outside CI.
+
+## Monte Carlo
+
+`make montecarlo` (outside CI) runs 100 fixed-seed mismatch samples of the states bench at tt and at
+ss_cold (`signoff sim signoff/eucvec.toml states --corner C --samples 100 -j 2 --out
+build/signoff/montecarlo-C`), and meas.montecarlo prints the mean, sigma (N - 1) and worst of the
+RMS phase error and the RMS gain variation from signoff's spec/values.csv; it fails if a sample is
+missing or garbled. Run once on the schematic, 7 min 6 s on 2 cores:
+
+| corner | RMS phase error: mean, sigma, worst | RMS gain variation: mean, sigma, worst |
+|---|---|---|
+| tt | 0.685, 0.065, 0.874 deg (sample 15) | 0.185, 0.0086, 0.205 dB (sample 16) |
+| ss_cold | 1.566, 0.130, 1.902 deg (sample 15) | 0.091, 0.0098, 0.118 dB (sample 1) |
+
+Every sample meets the specification's limits (4 deg, 0.8 dB) and the plan's budgets (3.0 deg,
+0.5 dB); mean + 3 sigma of the phase error is 0.88 deg at tt and 1.96 deg at ss_cold. Mismatch adds
+little to the nominal errors (0.67 deg and 0.184 dB at tt, 1.57 deg and 0.089 dB at ss_cold): the
+phase error is mostly the PPF's systematic quadrature error and the table's gm law, and the gain
+variation is the table's residue, which mismatch barely moves (sigma under 0.01 dB).
