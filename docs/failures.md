@@ -152,5 +152,4 @@ missing or garbled. Run once on the schematic, 7 min 6 s on 2 cores:
 Every sample meets the specification's limits (4 deg, 0.8 dB) and the plan's budgets (3.0 deg,
 0.5 dB); mean + 3 sigma of the phase error is 0.88 deg at tt and 1.96 deg at ss_cold. Mismatch adds
 little to the nominal errors (0.67 deg and 0.184 dB at tt, 1.57 deg and 0.089 dB at ss_cold): the
-phase error is mostly the PPF's systematic quadrature error and the table's gm law, and the gain
-variation is the table's residue, which mismatch barely moves (sigma under 0.01 dB).
+phase error's sigma is a tenth of its nominal value, and the gain variation's is under 0.01 dB.
