@@ -22,10 +22,16 @@
 *     30x30 um cost 0.35 dB of s2d-to-I gain)
 XCA INP A sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XCB INN B sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-* --- bias: 20 kohm res_high_po (w 0.35 l 20) from VBCORE; no DC current flows in the PPF, so
-*     every output sits at VBCORE; pole with the coupler at ~2 MHz
-XRBA VBCORE A VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XRBB VBCORE B VSS sky130_fd_pr__res_high_po w=0.35 l=20
+* --- bias: 11 kohm res_high_po (w 0.35 l 10: 10.9 kohm at tt) from VBCORE; no DC current flows in
+*     the PPF, so every output sits at VBCORE; pole with the coupler and the stage about 50 ns
+*     (3.3 MHz), 40 times the ~270 ohm input a side. At power-up the s2d's outputs move by up to
+*     0.5 V while its bias settles, and the couplers carry that to A and B: with 20 kohm (about
+*     100 ns, 130 ns at ss_cold) the core gates sat off their bias and the pairs unbalanced until
+*     0.81 us at ss_cold with the s2d's bias already fixed (powerup bench; 0.64 us with 11 kohm).
+*     11 kohm costs 0.04 dB of NF and 0.07 dB of HD3 at tt; it loads A and B alike, so the I/Q
+*     balance is unchanged (states bench, all three corners)
+XRBA VBCORE A VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XRBB VBCORE B VSS sky130_fd_pr__res_high_po w=0.35 l=10
 * --- stage 1: R1 = 1000 ohm (w 2.85, l 7.7), C1 = 135 fF (8.02x8.02 um); inputs A A B B
 XR10 A  S0 VSS sky130_fd_pr__res_high_po w=2.85 l=7.7
 XR11 A  S1 VSS sky130_fd_pr__res_high_po w=2.85 l=7.7

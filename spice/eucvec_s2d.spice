@@ -20,9 +20,13 @@
 XRDC RFIN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 * --- input coupler: 90x90 um MIM = 16 pF, 10 ohm at 1 GHz in series with the 50 ohm CG input
 XCC RFIN S sky130_fd_pr__cap_mim_m3_1 w=90 l=90
-* --- MCG gate AC ground: VBIN through 20 kohm res_high_po, 40x40 um MIM = 3.2 pF to VSS (50 ohm
-*     at 1 GHz, against MCG's ~120 fF gate)
-XRB1 VBIN GC VSS sky130_fd_pr__res_high_po w=0.35 l=20
+* --- MCG gate AC ground: VBIN through 3 kohm res_high_po (w 0.35 l 2: 2.95 kohm at tt), 40x40 um
+*     MIM = 3.2 pF to VSS (50 ohm at 1 GHz, against MCG's ~120 fF gate). VBIN's replica has about
+*     17 kohm of output impedance, so this pole is (17k + R) x 3.3 pF: with 20 kohm it was 130 ns,
+*     the slowest bias net at power-up (settling 0.90 us at tt, 1.15 us ss_cold, powerup bench);
+*     3 kohm gives about 65 ns. A gate-voltage noise of MCG cancels as its channel noise does, so
+*     the smaller resistor costs no NF (9.564 dB at tt either way, noise bench)
+XRB1 VBIN GC VSS sky130_fd_pr__res_high_po w=0.35 l=2
 XCD GC VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * --- MCG: W = 32 x 5.2 = 166 um, L 0.15, 1.13 mA at tt (6.8 uA/um)
 *     (gm/ID nfet_01v8 L0.15 vsb0.3: gm/ID 16.3 at 5.9 uA/um, Vgs 0.78 V) -> gm 17.9 mS +
@@ -35,9 +39,12 @@ XMCG OUTP GC S VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 m=32 mult=32 ad=1.51 as=
 *     (S is pinned near 0.35 V by VBIN): 0.96-1.40 mA over ss_cold..ff_hot.
 XRS S VSS VSS sky130_fd_pr__res_high_po w=6 l=4.6
 * --- MCS gate: 40x40 um MIM = 3.2 pF from S (>> MCS's ~0.3 pF Miller-loaded gate), bias from NB
-*     through 20 kohm (pole 2.5 MHz)
+*     through 6 kohm (w 0.35 l 5: 5.9 kohm at tt): with the gate's ~4.5 pF the pole is about 30 ns.
+*     With 20 kohm (about 95 ns) S's rise at power-up kicked G through XCG, and MCS's current
+*     drifted with it (OUTN 10 mV off at 1 us at tt, powerup bench); 6 kohm's noise current, into S
+*     through XCG, costs 0.02 dB of NF and 0.08 dB of HD3 at tt (noise and hd3 benches)
 XCG S G sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-XRB2 NB G VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRB2 NB G VSS sky130_fd_pr__res_high_po w=0.35 l=5
 * --- MCS: source at VSS, W = 48 x 5.2 = 250 um, L 0.15, 1.82 mA at tt (7.3 uA/um)
 *     (gm/ID nfet_01v8 L0.15 vsb0: gm/ID 15.7 at 6.4 uA/um, Vgs 0.74 V; Vds 0.6 there) -> gm 28 mS = 1.4/Rs
 XMCS OUTN G VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 m=48 mult=48 ad=1.51 as=1.51 pd=10.98 ps=10.98

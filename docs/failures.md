@@ -153,3 +153,62 @@ Every sample meets the specification's limits (4 deg, 0.8 dB) and the plan's bud
 0.5 dB); mean + 3 sigma of the phase error is 0.88 deg at tt and 1.96 deg at ss_cold. Mismatch adds
 little to the nominal errors (0.67 deg and 0.184 dB at tt, 1.57 deg and 0.089 dB at ss_cold): the
 phase error's sigma is a tenth of its nominal value, and the gain variation's is under 0.01 dB.
+
+## Power-up settling
+
+- **The output took 0.9-1.15 us to settle after power-up.** The powerup bench (benches/powerup.sp)
+  ramps VDD, VDDC, IREF and the decoder's pins (state 8, 45 deg, from the decoder's vectors) from 0
+  to their values in 10 ns with the 1 GHz source on (20 mV EMF) from t = 0; meas.powerup takes the
+  phase and gain of v(OUTP,OUTN)/v(RFIN) over each RF cycle and prints settle_ns, the time from the
+  start of the ramp until the output stays within 1 deg and 0.1 dB of its final (the last 100 ns of
+  the 1.5 us run, which must agree with the 100 ns before them). Before the fix, schematic, from
+  `signoff sim signoff/eucvec.toml powerup --corner C -j 2`: 902 ns at tt, 1146 ns at ss_cold, 701
+  ns at ff_hot; the phase alone was within 1 deg by 616, 460 and 329 ns, so the gain set the figure.
+- **Cause: the s2d's gate bias nets, carried to the core by the PPF's couplers.** A copy of the deck
+  that also wrote the bias nets (a scratch run, not committed), averaged over each RF cycle, at tt:
+  the MCG gate (GC) and VBIN itself settle with a time constant of about 130 ns, because VBIN's
+  replica (25 uA into a diode on 14.5 kohm) has about 17 kohm of output impedance (from that
+  time constant) in series with the 20 kohm to GC's 3.2 pF; S follows GC, and S's rise kicks the MCS gate through its 3.2 pF
+  coupler, which comes back through its own 20 kohm (about 95 ns), so MCS's current and OUTN
+  drift (0.5 V excursions at ss_cold). The PPF's couplers pass those moves of the s2d's outputs to
+  A and B, whose 20 kohm bias from VBCORE takes about 100 ns (130 ns at ss_cold) to pull them
+  back. Their common part lowers the core's tails until the DAC stacks leave saturation (at
+  ss_cold A and B sat 0.3-0.6 V low at 400 ns, gain -12 dB); their difference unbalances the core
+  pairs (B - A = 133 mV at 700 ns at ss_cold, -3.2 dB; 36 mV at 900 ns at tt, -0.1 dB). The
+  other nets settle first: VBN (its 9 kohm RC filter) within 2 mV by 150 ns, VCAS within 6 mV
+  from 300 ns. RFIN's 20 kohm against its 16 pF coupler does
+  not act in the bench, whose 50 ohm source holds RFIN at 0 V (about 1 ns); with an AC-coupled
+  source it would be 320 ns, but S, not RFIN, sets the bias (not run).
+- **Fix**: MCG's gate resistor 20 -> 3 kohm and MCS's 20 -> 6 kohm (eucvec_s2d), the PPF's bias
+  resistors 20 -> 11 kohm (eucvec_ppf). Attempts at ss_cold (settle_ns): MCG's gate alone 977;
+  with MCS's at 11 kohm 877, at 6 kohm 806; with the PPF's at 11 kohm as well 700 (MCS 11 kohm)
+  and 643 (MCS 6 kohm, kept). After: 506 ns at tt, 643 ns at ss_cold, 395 ns at ff_hot (phase
+  within 1 deg by 361, 303, 198 ns). Held by the project's row powerup_settling (at most 1 us,
+  every corner).
+- **What it cost** (schematic, one bench at one corner, `signoff sim ... BENCH --corner C`):
+
+  | figure | tt before / after | ss_cold before / after | ff_hot before / after |
+  |---|---|---|---|
+  | NF, dB (noise) | 9.564 / 9.627 | 7.953 / 8.007 | 10.770 / 10.840 |
+  | HD3, dBc (hd3) | -53.42 / -53.28 | -56.91 / -56.61 | -50.13 / -50.10 |
+  | RMS phase error, deg (states) | 0.671 / 0.671 | 1.570 / 1.570 | 0.727 / 0.727 |
+  | RMS gain variation, dB (states) | 0.184 / 0.184 | 0.089 / 0.089 | 0.281 / 0.281 |
+  | weakest gain, dB (states) | 20.23 / 20.18 | 22.40 / 22.35 | 17.79 / 17.73 |
+
+  At tt, split by part: MCG's gate resistor 0.000 dB of NF and 0.00 dB of HD3 (MCG's gate noise
+  cancels as its channel noise does), MCS's +0.02 dB and +0.08 dB, the PPF's +0.04 dB and
+  +0.07 dB. No resistor changed carries DC, so the operating point, the power (16.35 mW in state 8
+  at tt in the powerup bench, both ways) and the ITEST figures are unchanged; cross at tt still
+  gives 8 steps and 2.5 ns. The stretch HD3 (-50 dBc) is still met at ff_hot, by 0.10 dB.
+- **Left open**: the MCG gate's pole is now VBIN's replica impedance (about 65 ns); a replica at 4x
+  the current would cut it to about 20 ns for 75 uA (0.14 mW), not done since the power is already
+  above its 16 mW budget. Not run: slower supply ramps, other states, mismatch at power-up.
+- **The cross bench's power creep is another net.** The cross bench's supply power rises from 15.6
+  mW (4-8 ns) to 16.4 mW (187-207 ns) at tt with the old resistors and the new alike (15.57 to
+  16.40 mW after the fix). A scratch copy of the cross deck that wrote the bias nets shows why: that
+  bench starts from an operating point with every bias net at its value, and the decoder's
+  start-up pulse and first word switch every DAC bit within the first few ns, which kicks VBN down
+  by 7 mV, VCAS by about 27 mV and VBCORE by 24 mV; VBN comes back through its RC filter (9 kohm and
+  its 1 pF with the gates of every VBN device) with a time constant of about 40 ns, and every VBN
+  mirror's current with it (VDD's current 7.14 -> 7.48 mA). That is eucvec_bias's VBN filter
+  against the DACs in eucvec_vm; not changed here.
