@@ -1,7 +1,7 @@
 * eucvec_ppf -- two-stage RC polyphase quadrature generator, 1 GHz, SKY130
 * INP/INN (from eucvec_s2d) -> MIM couplers -> nodes A/B, each driving two stage-1 inputs
 * (I+ tied to Q+ on A, I- tied to Q- on B), biased from VBCORE (the core gate level) through
-* 20 kohm. In each stage, output n takes R from input n and C from input n-1 (n = 0 I+, 1 Q+,
+* 11 kohm. In each stage, output n takes R from input n and C from input n-1 (n = 0 I+, 1 Q+,
 * 2 I-, 3 Q-): it passes the sequence in which each phase leads the one before by 90 deg, so
 * Q LEADS I by 90 deg (phase of (QP-QM)/(IP-IM) = +90 deg).
 * Staggered poles, 1.18 GHz (stage 1) and 0.83 GHz (stage 2): each stage nulls the image
