@@ -133,7 +133,8 @@ and the same with `--corner ff_hot`:
 | ss_cold | 1.29-1.73 deg (sigma 0.14) | 0.077-0.118 dB (sigma 0.013) | 1.57 deg, 0.089 dB |
 | ff_hot | 0.67-0.91 deg (sigma 0.073) | 0.268-0.299 dB (sigma 0.010) | 0.73 deg, 0.281 dB |
 
-Both rows are met at both corners. No row holds the gain variation with mismatch at tt; the Monte
+Run again after the power-up change below: the same figures to the digits given. Both rows are
+met at both corners. No row holds the gain variation with mismatch at tt; the Monte
 Carlo run below covers it outside CI.
 
 ## Monte Carlo
@@ -142,7 +143,8 @@ Carlo run below covers it outside CI.
 ss_cold (`signoff sim signoff/eucvec.toml states --corner C --samples 100 -j 2 --out
 build/signoff/montecarlo-C`), and meas.montecarlo prints the mean, sigma (N - 1) and worst of the
 RMS phase error and the RMS gain variation from signoff's spec/values.csv; it fails if a sample is
-missing or garbled. Run once on the schematic, 7 min 6 s on 2 cores:
+missing or garbled. Run on the schematic before and after the power-up change below (7 min 6 s
+and 8 min 19 s on 2 cores); the two runs agree to the digits given:
 
 | corner | RMS phase error: mean, sigma, worst | RMS gain variation: mean, sigma, worst |
 |---|---|---|
