@@ -5,6 +5,8 @@
 #   make layout     the drawn core: build/gds/eucvec_vm.gds, and its extracted netlist in build/pex
 #   make crossings  each block's shortest bench and the whole circuit's benches at the specification's
 #                   crossings (outside CI); the table of every figure in build/crossings/crossings.md
+#   make montecarlo 100 mismatch samples of the states bench at tt and ss_cold (outside CI)
+#   make plots      the datasheet's pictures in doc/plots (the layout, with KLayout's Python module)
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -12,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
 comma := ,
 
-.PHONY: all build deps gmid gen dec layout states test pytest signoff generated crossings clean
+.PHONY: all build deps gmid gen dec layout states test pytest signoff generated crossings montecarlo plots clean
 
 all: build states
 
@@ -58,6 +60,25 @@ states:
 	$(SIGNOFF) sim signoff/eucvec.toml states --corner tt
 	$(PYTHON) -m meas.phase --table build/signoff/eucvec.sim.states/spec/states/tt/states.txt
 
+# Mismatch outside CI: MC_SAMPLES fixed-seed samples of the states bench at each of MC_CORNERS
+# (signoff's seeds: its first 8 are those of the mismatch rows). --corner puts every row at that
+# corner, so the rows phase_rms_mismatch (states.phase_rms_deg) and gain_var_rms_mismatch_corners
+# (states.gain_var_rms_db) carry the samples there; meas.montecarlo prints the mean, sigma and worst
+# of each from signoff's spec/values.csv, and fails if a sample is missing or garbled. signoff sim
+# exits 1 when a sample misses a row: the statistics are still printed, the target then fails.
+MC_SAMPLES ?= 100
+MC_CORNERS ?= tt ss_cold
+MC_JOBS ?= 2
+montecarlo: build
+	@mkdir -p build/signoff; status=0; for corner in $(MC_CORNERS); do \
+	  out=build/signoff/montecarlo-$$corner; \
+	  $(SIGNOFF) sim signoff/eucvec.toml states --corner $$corner --samples $(MC_SAMPLES) -j $(MC_JOBS) \
+	    --out $$out > $$out.log 2>&1 || { echo "signoff sim at $$corner failed or a row was missed: $$out.log"; status=1; }; \
+	  grep "mismatch:" $$out.log || status=1; \
+	  $(PYTHON) -m meas.montecarlo $$out/spec/values.csv --corner $$corner --samples $(MC_SAMPLES) \
+	    --row phase_rms_mismatch --row gain_var_rms_mismatch_corners || status=1; \
+	done; exit $$status
+
 generated: gen
 	cp $(GEN)/rtl/eucvec_table.svh rtl/
 	cp $(GEN)/benches/eucvec_vectors.csv $(GEN)/benches/eucvec_vectors.inc $(GEN)/benches/words_*.inc benches/
@@ -77,6 +98,11 @@ signoff: build
 	exit $$status
 
 test: pytest signoff
+
+# The datasheet's pictures: the drawn core, rendered with KLayout's Python module ($PYTHON_EXE)
+PYTHON_EXE ?= python3
+plots: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/eucvec_vm.gds doc/plots/eucvec_vm_layout.png
 
 # The crossings of the specification's ranges, outside CI: crossings/eucvec_crossings.toml includes
 # signoff/eucvec.toml whole (cells, benches, post steps, rows) and adds only the crossing corners.
@@ -103,7 +129,7 @@ crossings: build
 	$(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(VDDC_BENCHES)) --corner $(VDDC_CORNERS) \
 	  -j $(CROSS_JOBS) --out $(CROSS_RUNS)/vddc > build/crossings/vddc.log 2>&1 || status=1; \
 	wall=$$(( $$(date +%s) - start )); \
-	{ echo "# eucvec crossings: every figure at every crossing (schematic netlists, ngspice)"; \
+	{ echo "# eucvec crossings: every figure at every crossing (ngspice; eucvec_vm extracted, the other blocks schematic)"; \
 	  echo; echo "Made by make crossings ($(CROSS_CONFIG)) on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), $$wall s at -j $(CROSS_JOBS):"; \
 	  echo; echo "    $(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(CROSS_BENCHES)) --corner $(CROSS_CORNERS) -j $(CROSS_JOBS) --out $(CROSS_RUNS)/corners"; \
 	  echo "    $(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(VDDC_BENCHES)) --corner $(VDDC_CORNERS) -j $(CROSS_JOBS) --out $(CROSS_RUNS)/vddc"; \
