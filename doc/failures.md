@@ -547,3 +547,87 @@ phase error's sigma is a tenth of its nominal value, and the gain variation's is
   its 1 pF with the gates of every VBN device) with a time constant of about 40 ns, and every VBN
   mirror's current with it (VDD's current 7.14 -> 7.48 mA). That is eucvec_bias's VBN filter
   against the DACs in eucvec_vm; not changed here.
+
+## The drawn core (eucvec_vm)
+
+layout/eucvec_vm.py draws the core; each step was checked with signoff's DRC (KLayout and Magic)
+and LVS on a partial cell and its partial schematic (scratch configurations in build/, not
+committed), then on the whole core (`signoff run signoff/eucvec_vm.toml`). The capacitance figures
+are from meas.coupling on the extracted netlist (`signoff extract`).
+
+- **Kit rules met only by trying.** Single-gate contact bars narrower than their licon (licon.1,
+  licon.8); poly contacts 0.19 um from p diffusion (licon.9 with psdm.5a: 0.235 there, so p
+  devices' bars sit 0.155 um out); mcon and via cuts off the 5 nm grid when centred on odd sizes
+  (ct.1, via2.1a: cut positions are now snapped before the cut is drawn); n implants of islands
+  0.29 to 0.37 um apart (nsdm.1: one implant over each array or row); a 0.23 um tap 0.23 um from a
+  bar's poly contacts (now 0.29 um tall and 0.295 um clear); pads of two vias on one line leaving
+  notches under 0.14 um (m1.2, m2.2, m3.2: ic links now land on a strip's own via); two contact
+  bars 0.48 um apart (poly.2, li.3: the bars cover their licons by 0.05 at the ends and 0.08 above
+  and below, with li over each licon above and below it, li.5).
+- **Dummies that LVS keeps.** A dummy with drain and source on one net is dropped by the match only
+  when its gate is on that net too. The unit array's ring and spare sites (gates on VBN, drain and
+  source on VSS) and the pairs' end gates (gate on VSS, both sides on the tail) stayed in the
+  layout, so the schematic now carries them: XMUdum (m = 70) and XMD* (m = 4 each tail). In
+  simulation they load VBN and the tails by their gate and junction capacitance, as drawn.
+- **A bit's sub-blocks as separate nets.** Bit 6's 64 cascodes in four sub-blocks first had four ic
+  nodes (LVS: 81 devices against 57). The schematic has one; the sub-blocks' ic lines now join
+  across the spine and from row 1 to row 2.
+- **The trunks did not reach the cascodes** (LVS: every unit drain unmatched): the DAC edge's
+  trunks started 0.5 um above the array's. They now start at the array's top.
+- **VSS through the substrate only** (LVS: "reaches the rest of its net only through the well or
+  substrate"): the inverters' sources were on the DAC edge's VSS strips, which met the array's VSS
+  only in the substrate. An m1 line now joins the array's top tap row to both edge strips.
+- **Input wiring, attempt 1: totals 12.6 % apart.** IP 28.4, IM 27.6, QP 31.1, QM 29.2 fF (coupling
+  imbalance -0.01 fF). Cause: each gate stub ran only to its own input line, so the Q stubs, to
+  the lower lines, were longer and crossed more lines.
+- **Attempt 2: 5.7 % apart.** Every stub runs past all four lines (a via on its own), one stub for
+  each double finger: IP 35.8, IM 33.9, QP 35.7, QM 33.8 fF, imbalance -0.30 fF. Cause: the
+  island's order A B B A A B B A put the + halves (A) next to both end dummies (VSS) and the -
+  halves nowhere; the line order (tried three ways) did not move it.
+- **Attempt 3: 0.7 % apart, imbalance 0.30 fF.** The halves run A B B A B A A B (equal centroids
+  and equal second moments), so each end has one of each: 36.0, 35.8, 35.8, 35.8 fF. The imbalance
+  did not follow the line order either. Cause: at every island boundary the last stub of one
+  island runs beside the first of the next, an I half beside a Q half of the opposite sign.
+- **Attempt 4, kept: imbalance 0.000 fF, totals 0.9 % apart** (36.6, 36.3, 36.6, 36.1 fF; rows
+  coupling_imbalance and input_cap_spread in signoff/eucvec_vm.toml). The dummy gates' stubs
+  (VSS) also run past all four lines and shield each island's end stubs from the next island's.
+  Widening the input lines' pitch from 0.6 to 1.0 um cut IP-IM coupling only from 13.3 to 12.8
+  fF (most of it is the pairs' own interdigitated gates and stubs), so the pitch stayed 0.6 um.
+- **What extraction costs** (the core extracted, the other blocks schematic; `signoff sim
+  signoff/eucvec.toml BENCH --corner C --samples 0`, against the schematic before the core was
+  drawn): the weakest gain fell about 2 dB (tt 20.2 to 18.0 dB): each input carries about 36 fF of
+  wiring and 13 fF to its partner, which the PPF drives differentially, against the 15 fF that
+  the schematic estimated; NF rose about 0.9 dB at each corner (tt 9.6 to 10.5 dB). The phase
+  error hardly moved (tt 0.546 to 0.554 deg).
+- **CI time with the extracted core.** Magic's netlist holds every finger as a device (1,454 of
+  them, against 159 distinct groups): cross took 232 s at tt against 29 s for the same netlist
+  with each group of parallel fingers as one instance (m = N mult = N, one mismatch draw as the
+  schematic's), states 74 s against 11 s, with the same figures (phase_rms_deg 0.554047 against
+  0.554053 at tt). scripts/merge_parallel.py makes that netlist in the build (make layout), and
+  signoff's pex check holds it to the schematic and to Magic's capacitance.
+
+## Crossings and Monte Carlo on the drawn core
+
+The same two outside-CI runs as above, repeated once the core was drawn: eucvec_vm extracted (the
+merged netlist of make layout), the other blocks schematic, on commit c8be502 with this note's
+changes to the docs uncommitted. signoff's tables mark these rows "met on the schematic" because
+four of the five blocks are schematic; the core in them is extracted.
+
+- **`make crossings CROSS_JOBS=4`** (413 s; the table in build/crossings/crossings.md): every
+  binding row met at all 12 crossings, and both stretch rows. Worst figures and where: RMS phase
+  error 1.37 deg (ss_cold, VDDC -50 mV), with mismatch 1.54 deg (same); gain variation 0.30 dB, with
+  mismatch 0.33 dB (ff_hot with high passives); weakest gain +15.6 dB (ff_hot, VDDC -50 mV); HD3
+  -50.34 dBc (ff 1.98 V -40 C; the stretch's -50 dBc met by 0.34 dB); NF 12.4 dB (ss 1.62 V 85 C);
+  8 of 8 steps and settling at most 3.3 ns everywhere. The DAC margin is least at ss 1.62 V 85 C,
+  77 mV (63 mV with mismatch), and at ss_cold with low passives, 100 mV (62 mV with mismatch),
+  below the plan's 0.1 V (doc/design_review.rst, C3). The PPF's quadrature error at the four
+  passives-against-transistors crossings is 1.78 to 1.92 deg, as before (C2).
+- **`make montecarlo MC_JOBS=4`** (410 s; 100 fixed-seed samples of the states bench a corner):
+
+  | corner | RMS phase error: mean, sigma, worst | RMS gain variation: mean, sigma, worst |
+  |---|---|---|
+  | tt | 0.576, 0.034, 0.688 deg | 0.197, 0.0089, 0.218 dB |
+  | ss_cold | 1.312, 0.126, 1.649 deg | 0.105, 0.0093, 0.132 dB |
+
+  Against the schematic's run above (tt 0.685 mean, ss_cold 1.566), the phase error is lower: the
+  table is now taken from the pairs' gm at the core's ports.
