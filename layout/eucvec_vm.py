@@ -177,7 +177,6 @@ class Mos:
             sd_contact(c, x, y0, self.y1, metal=sd_metal)
         bars = bars or {}
         self.bar_y = {}
-        reach = {"top": [self.y1 + ENDCAP], "bottom": [y0 - ENDCAP]}
         lo, hi = {k: y0 - ENDCAP for k in range(nf)}, {k: self.y1 + ENDCAP for k in range(nf)}
         for side, groups in bars.items():
             gap = BAR_GAP[kind] if bar_gap is None else bar_gap
@@ -750,7 +749,7 @@ PAIR_U = {"qn": 0.5, "in": 10.0, "qp": 19.5, "ip": 29.0}
 PAIR_W = 1.625
 PAIR_BAR = 0.19
 PAIR_T = {"OUTP": 0.3, "tail": 0.81, "OUTN": 1.325}   # m2 lines (0.3 wide) over an island
-A_GATES, B_GATES = [1, 2, 7, 8, 11, 12, 13, 14], [3, 4, 5, 6, 9, 10, 15, 16]
+A_GATES = [1, 2, 7, 8, 11, 12, 13, 14]     # the + half's gates; the - half's are the other eight
 # which output each half drives: (A's drain, B's drain); A's gate is the axis's + input
 PAIR_DRAINS = {"ip": ("OUTN", "OUTP"), "in": ("OUTP", "OUTN"), "qp": ("OUTN", "OUTP"), "qn": ("OUTP", "OUTN")}
 
@@ -882,7 +881,7 @@ def upper(c, xc, y_r, e_links):
     # pair tails: two straps an island down to their line
     for axis, h in halves.items():
         for name, isl in islands[axis].items():
-            line = tail_line_name(name[1], name[0]) if False else {"ip": "tp_i", "in": "tn_i", "qp": "tp_q", "qn": "tn_q"}[name]
+            line = tail_line_name(name[0], name[1])
             for k in (4, 6):                     # clear of the output straps and the routes' links
                 u = isl["tails"][k]
                 via_array(h, "via2", u, ys_p + PAIR_T["tail"], 1, 1)
