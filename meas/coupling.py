@@ -10,10 +10,9 @@ usage: python3 -m meas.coupling NETLIST [--cell eucvec_vm]
 """
 import argparse
 import re
-import sys
 from collections import defaultdict
 
-from meas import MeasureError
+from . import MeasureError, emit, main_guard
 
 NETS = ["IP", "IM", "QP", "QM", "OUTP", "OUTN", "dac_i", "dac_q"]
 INPUTS = ["IP", "IM", "QP", "QM"]
@@ -80,12 +79,11 @@ def main(argv=None):
     try:
         with open(args.netlist) as f:
             caps = read_caps(f, args.cell)
-        result = figures(caps)
-    except (OSError, MeasureError) as error:
-        sys.exit(f"coupling: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    except OSError as error:
+        raise MeasureError(f"{args.netlist}: {error.strerror}") from None
+    for name, value in figures(caps).items():
+        emit(name, value)
 
 
 if __name__ == "__main__":
-    main()
+    main_guard(main)

@@ -1,7 +1,7 @@
 """meas.coupling: the drawn core's wiring capacitance from its extracted netlist."""
 import pytest
 
-from meas import MeasureError
+from meas import MeasureError, main_guard
 from meas import coupling
 
 BASE = {("IP", "VSS"): 30.0, ("IM", "VSS"): 30.0, ("QP", "VSS"): 30.0, ("QM", "VSS"): 30.0,
@@ -77,5 +77,5 @@ def test_a_net_with_no_capacitance_fails():
 
 def test_missing_file_exits_nonzero(tmp_path):
     with pytest.raises(SystemExit) as raised:
-        coupling.main([str(tmp_path / "none.spice")])
+        main_guard(lambda: coupling.main([str(tmp_path / "none.spice")]))
     assert raised.value.code not in (0, None)
