@@ -1,5 +1,5 @@
 # eucvec: build everything from source and run the main job (make), or the whole test (make test).
-#   make            the generated files, gm/ID tables and decoder, then the 64-state .ac run at tt
+#   make            the generated files, gm/ID tables, decoder and drawn core, then the 64-state .ac run at tt
 #   make test       the project's test: what .ci/run runs (build, pytest, signoff on each configuration)
 #   make generated  rewrite the committed generated files (table, vectors, words) from their generators
 #   make layout     the drawn core: build/gds/eucvec_vm.gds, and its extracted netlist in build/pex

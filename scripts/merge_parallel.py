@@ -31,7 +31,7 @@ def number(text):
 def merge(lines):
     """the merged netlist's lines from the extracted one's; raises ValueError on a transistor line
     that it cannot read, or one that already carries m or mult"""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         words = line.split()
         if len(words) >= 6 and words[0][:1].upper() == "X" and MOS.match(words[5]):
@@ -48,7 +48,6 @@ def merge(lines):
             if key not in groups:
                 groups[key] = {"name": words[0], "nets": (d, g, s, b), "model": model, "params": params, "n": 0,
                                "sum": {j: 0.0 for j in JUNCTION}}
-                order.append(key)
                 out.append(key)
             group = groups[key]
             group["n"] += 1
@@ -70,7 +69,7 @@ def merge(lines):
             text.append(f"{group['name']} {' '.join(group['nets'])} {group['model']} {fields} m={n} mult={n}")
         else:
             text.append(item)
-    return text, len(order), sum(groups[k]["n"] for k in order)
+    return text, len(groups), sum(group["n"] for group in groups.values())
 
 
 def main():
