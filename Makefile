@@ -7,6 +7,8 @@
 #                   crossings (outside CI); the table of every figure in build/crossings/crossings.md
 #   make montecarlo 100 mismatch samples of the states bench at tt and ss_cold (outside CI)
 #   make plots      the datasheet's pictures in doc/plots (the layout, with KLayout's Python module)
+#   make cards      the Verilog-A model's cards at the three corners (model/cards), from the model bench
+#   make records    long records on the model: all 64 x 64 word transitions, the band 0.9-1.1 GHz
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -14,11 +16,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
 comma := ,
 
-.PHONY: all build deps gmid gen dec layout states test pytest signoff generated crossings montecarlo plots clean
+.PHONY: all build deps gmid gen dec model cards records layout states test pytest signoff generated crossings montecarlo plots clean
 
 all: build states
 
-build: deps gmid gen dec layout
+build: deps gmid gen dec model layout
 
 # the Python packages that the build imports, once (requirements.txt)
 deps: build/.deps
@@ -36,6 +38,31 @@ build/gds/eucvec_vm.gds: layout/eucvec_vm.py build/.deps
 build/pex/eucvec_vm.spice: build/gds/eucvec_vm.gds spice/eucvec_vm.spice scripts/merge_parallel.py layout/extract.toml
 	$(SIGNOFF) extract layout/extract.toml eucvec_vm
 	$(PYTHON) scripts/merge_parallel.py build/extracted/eucvec_vm.spice $@
+
+# The Verilog-A model, compiled by OpenVAF; the model bench (model/bench.py) loads it into ngspice.
+model: build/model/eucvec.osdi
+build/model/eucvec.osdi: model/eucvec.va
+	mkdir -p build/model
+	openvaf model/eucvec.va -o $@
+
+# The model's cards at the three corners (model/cards, committed: model/phase_table.py reads them and
+# a receiver's bench can include one in place of spice/eucvec.spice): the model bench's own card of
+# each corner, from its parameter runs on the transistors (the core extracted).
+CARD_JOBS ?= 3
+cards: build
+	$(SIGNOFF) sim signoff/eucvec.toml model --corner tt,ss_cold,ff_hot -j $(CARD_JOBS) --out build/signoff/cards
+	mkdir -p model/cards
+	for corner in tt ss_cold ff_hot; do \
+	  cp build/signoff/cards/spec/model/$$corner/eucvec_model.spice model/cards/eucvec_$$corner.spice; done
+
+# Long records on the model, outside CI (model/records.py): settling over all 64 x 64 word
+# transitions, and the 64 states across 0.9-1.1 GHz, at each corner; written to build/records.
+RECORD_JOBS ?= 4
+records: build
+	@status=0; for corner in tt ss_cold ff_hot; do \
+	  $(PYTHON) -m model.records band --corner $$corner || status=1; \
+	  $(PYTHON) -m model.records transitions --corner $$corner --jobs $(RECORD_JOBS) || status=1; \
+	done; exit $$status
 
 # gm/ID tables for sizing (build output, not committed: no script or bench reads them). The stamp's
 # name changed when the tables left the repository, so a tree that had them rebuilds them.

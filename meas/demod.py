@@ -95,9 +95,16 @@ def steps_ok(words, phases, amplitudes):
 
 def settling(rows, words, phases, t0, word_time, freq, load, tolerance, step=0.1e-9):
     """The longest settling time, in s, over words 1.. (word 0 starts from reset)."""
+    return max(settle_times(rows, words, phases, t0, word_time, freq, load, tolerance, step))
+
+
+def settle_times(rows, words, phases, t0, word_time, freq, load, tolerance, step=0.1e-9):
+    """Each word's settling time, in s, for words 1.. (word 0 starts from reset)."""
+    if len(words) < 2:
+        raise MeasureError("settling needs at least two words")
     times, vout, vin = sample_times(rows), [row[1] for row in rows], [row[2] for row in rows]
     cycle = 1 / freq
-    worst = 0.0
+    each = []
     for i in range(1, len(words)):
         edge, end = t0 + i * word_time + load, t0 + (i + 1) * word_time
         settled = edge
@@ -108,8 +115,8 @@ def settling(rows, words, phases, t0, word_time, freq, load, tolerance, step=0.1
             if abs(out) == 0 or abs(ref) == 0 or abs(wrap(math.degrees(cmath.phase(out / ref)) - phases[i])) > tolerance:
                 settled = start + cycle
             start += step
-        worst = max(worst, settled - edge)
-    return worst
+        each.append(settled - edge)
+    return each
 
 
 def word_power(rows, count, t0, word_time):

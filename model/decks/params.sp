@@ -1,0 +1,138 @@
+eucvec model parameters: DAC bit weights, the pairs' gm in the 17 table states, PPF and output transfer
+* One process at the corner: the whole circuit (model/bench.py puts the corner's models and leaves, the core extracted
+* once drawn). The model bench writes every figure into params.txt; model/fit.py reads it.
+* DAC weights: test mode on each axis, code 2^b and code 0, ITEST held at 0.6 V by the tester.
+* gm at the core's ports (design review D3): in states k = 0..16 (the 17 table codes on each axis,
+* both axes as the decoder sets them) the core's outputs are held at their operating point by DC
+* sources behind 1 mohm, and an AC current is pushed into the I gates, then into the Q gates; the
+* held output current against the two gate voltages gives gI and gQ (two equations, two unknowns).
+* At each state's operating point, the outputs' common mode, the VDD pin's current (the bench's
+* VDD source less IREF's source and its 1 Mohm), and IREF's level and current. With the holds open, the PPF's outputs and the whole circuit's output per volt at RFIN, and the
+* output transimpedance (an AC current into the core's outputs).
+.include $ROOT/spice/eucvec.spice
+.include $ROOT/benches/eucvec_bench.inc
+.include $ROOT/benches/eucvec_pins.inc
+.include $ROOT/benches/eucvec_vectors.inc
+vs rfsrc 0 dc 0 ac 1
+* holds on the core's outputs: open (1e12 ohm) except while gm is measured
+rhp xdut.cop hp 1e12
+rhn xdut.con hn 1e12
+vhp hp 0 dc 0
+vhn hn 0 dc 0
+* AC injections: into the I gates, into the Q gates, into the core's outputs (differential)
+iinji xdut.im xdut.ip dc 0 ac 0
+iinjq xdut.qm xdut.qp dc 0 ac 0
+iinjo xdut.con xdut.cop dc 0 ac 0
+iinjb outn outp dc 0 ac 0
+.control
+set num_threads=1
+op
+let tmp = v(vdd)
+set vsup = $&tmp
+echo "# eucvec model parameters" > params.txt
+* ---- DAC bit weights through ITEST: test mode on one axis, the other routed at code 0 ----
+foreach ax i q
+  foreach pin $eucvec_pins
+    alter v$pin dc = 0
+  end
+  if $ax eq i
+    alter veit dc = $vsup
+    alter veqp dc = $vsup
+  else
+    alter veqt dc = $vsup
+    alter veip dc = $vsup
+  end
+  op
+  let tmp = -i(vtest)
+  echo "dac $ax zero $&tmp" >> params.txt
+  foreach b 0 1 2 3 4 5 6
+    alter vc{$ax}{$b} dc = $vsup
+    op
+    let tmp = -i(vtest)
+    echo "dac $ax $b $&tmp" >> params.txt
+    alter vc{$ax}{$b} dc = 0
+  end
+  destroy all
+end
+* ---- the 17 table states ----
+let k = 0
+while k < 17
+  let r = 3*k
+  foreach pin $eucvec_pins
+    let val = v_{$pin}[r]*$vsup
+    alter v$pin dc = $&val
+  end
+  * RF on, holds open: the PPF's outputs and the whole output per volt at RFIN
+  alter vs ac = 1
+  alter iinji ac = 0
+  alter iinjq ac = 0
+  alter iinjo ac = 0
+  alter rhp = 1e12
+  alter rhn = 1e12
+  op
+  let vcm = (v(outp)+v(outn))/2
+  let ipin = -i(vdd) - 100e-6 - (v(vdd)-v(iref))/1e6
+  let vref = v(iref)
+  let iref = 100e-6 + (v(vdd)-v(iref))/1e6
+  echo "op $&k $&vcm $&ipin $&vref $&iref" >> params.txt
+  let tmp = v(xdut.cop)
+  set vcp = $&tmp
+  let tmp = v(xdut.con)
+  set vcn = $&tmp
+  ac lin 1 1e9 1e9
+  let vi = (v(xdut.ip)-v(xdut.im))/v(rfin)
+  let vq = (v(xdut.qp)-v(xdut.qm))/v(rfin)
+  let h = (v(outp)-v(outn))/v(rfin)
+  let a1 = real(vi)
+  let a2 = imag(vi)
+  let a3 = real(vq)
+  let a4 = imag(vq)
+  let a5 = real(h)
+  let a6 = imag(h)
+  echo "rf $&k $&a1 $&a2 $&a3 $&a4 $&a5 $&a6" >> params.txt
+  * output transimpedance to the pins and at the core's outputs: RF off, a differential AC current into the core's outputs
+  alter vs ac = 0
+  alter iinjo ac = 1
+  ac lin 1 1e9 1e9
+  let z = v(outp)-v(outn)
+  let zc = v(xdut.cop)-v(xdut.con)
+  let a1 = real(z)
+  let a2 = imag(z)
+  let a3 = real(zc)
+  let a4 = imag(zc)
+  echo "zout $&k $&a1 $&a2 $&a3 $&a4" >> params.txt
+  alter iinjo ac = 0
+  * the pins' own impedance with the bench's load: a differential AC current into OUTP, OUTN
+  alter iinjb ac = 1
+  ac lin 1 1e9 1e9
+  let z = v(outp)-v(outn)
+  let a1 = real(z)
+  let a2 = imag(z)
+  echo "zpin $&k $&a1 $&a2" >> params.txt
+  alter iinjb ac = 0
+  * gm at the ports: outputs held at their operating point
+  alter vhp dc = $vcp
+  alter vhn dc = $vcn
+  alter rhp = 1e-3
+  alter rhn = 1e-3
+  foreach inj i q
+    alter iinj{$inj} ac = 1
+    ac lin 1 1e9 1e9
+    let vi = v(xdut.ip)-v(xdut.im)
+    let vq = v(xdut.qp)-v(xdut.qm)
+    let io = (i(vhp)-i(vhn))/2
+    let a1 = real(vi)
+    let a2 = imag(vi)
+    let a3 = real(vq)
+    let a4 = imag(vq)
+    let a5 = real(io)
+    let a6 = imag(io)
+    echo "gm $&k $inj $&a1 $&a2 $&a3 $&a4 $&a5 $&a6" >> params.txt
+    alter iinj{$inj} ac = 0
+  end
+  destroy all
+  let k = k + 1
+end
+echo "end" >> params.txt
+.endc
+.end
