@@ -7,6 +7,8 @@
 #                   crossings (outside CI); the table of every figure in build/crossings/crossings.md
 #   make montecarlo 100 mismatch samples of the states bench at tt and ss_cold (outside CI)
 #   make plots      the datasheet's pictures in doc/plots (the layout, with KLayout's Python module)
+#   make flow       the decoder through the kit's stock ORFS flow and its timing at each corner, in
+#                   build/flow (outside CI; signoff runs the same script as its bench flow)
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -14,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
 comma := ,
 
-.PHONY: all build deps gmid gen dec layout states test pytest signoff generated crossings montecarlo plots clean
+.PHONY: all build deps gmid gen dec layout states test pytest signoff generated crossings montecarlo plots flow clean
 
 all: build states
 
@@ -141,6 +143,12 @@ crossings: build
 	} > $(CROSS_TABLE) 2>&1 || status=1; \
 	grep -q "^TABLE FAILED" $(CROSS_TABLE) && status=1; \
 	cat $(CROSS_TABLE); echo "written to $(CROSS_TABLE); exit status $$status"; exit $$status
+
+# The decoder's layout (flow/run.sh): rtl/eucvec_dec.sv through ORFS on sky130hd into build/flow,
+# then OpenSTA at the slow and fast views; prints route_violations and the setup and hold slack at
+# each corner, and the wall time. The same script is signoff's bench flow (rows flow_routed, slack_*).
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build

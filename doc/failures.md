@@ -631,3 +631,45 @@ four of the five blocks are schematic; the core in them is extracted.
 
   Against the schematic's run above (tt 0.685 mean, ss_cold 1.566), the phase error is lower: the
   table is now taken from the pairs' gm at the core's ports.
+
+## The decoder's layout flow (eucvec_dec)
+
+rtl/eucvec_dec.sv through the kit's stock ORFS flow on sky130hd (flow/run.sh: `make flow`, and
+signoff's bench flow), then OpenSTA on the routed netlist and its extracted parasitics at each
+Liberty view alone. Yosys's own SystemVerilog reader takes the RTL unchanged; a Yosys proof (miter,
+sat -tempinduct, flip-flops started at 0) found its 22-flop netlist equal to read_slang's, so the
+flow keeps the default front end. The routed netlist (6_final.v) passed the decoder's vector check
+(tb/eucvec_dec_vectors_tb.sv in Icarus, with the kit's functional cell models at 0.1 ns a cell):
+389 passed, 0 failed; that was run once, not in the script. Last run: `make flow`, 101 s on 2
+cores; 230 cells (182 logic, of which 22 flip-flops, 29 port buffers and 6 hold delays, and 48
+taps), 1717 um2 in a 65.5 x 65.5 um die; route_violations 0; setup / hold slack 2.537 / 0.177 ns
+slow, 4.104 / 0.105 ns fast. The flow's `make drc` (its KLayout deck) found 0 on that GDS; `make
+lvs` was not run (it fails as installed).
+
+- **The stock port buffers were delay cells.** buffer_ports put clkdlybuf4s15_1 on all 9 inputs
+  and 20 outputs: 0.67 ns and a 0.43 ns edge into the 20 fF load at ss, -40 C, and the worst setup
+  path was a flip-flop to EIP, 2.14 ns of slack at the slow corner. Cause: the flow's default
+  buffer for ports. Fix: BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4; 2.54 ns, and the
+  20 outputs switch 1.4-2.2 ns after the clock edge at ss, -40 C.
+- **The flow's slack is one figure over both corners.** Its final report (both views in one
+  session) gives the worst of slow and fast together. Fix: flow/sta.tcl times 6_final.v with
+  6_final.spef and one view loaded at a time. They agree: the flow's final setup slack 2.770 ns is
+  the ss 100 C view's 2.7705, its hold slack 0.1036 ns against the ff 100 C view's 0.1046.
+- **The views that the flow repairs at are not the worst for this block.** ss at -40 C gave less
+  setup slack than ss at 100 C (2.537 against 2.771 ns; the flip-flops' clock-to-Q at light load
+  is longer cold) and less removal slack (0.177 against 0.267 ns); ff at 100 C gave less hold
+  slack than ff at -40 C (0.105 against 0.112 ns). Fix: each corner's figure is the worse of its
+  process at both ends of the temperature range (ss_100C_1v60 and ss_n40C_1v60; ff_n40C_1v95 and
+  ff_100C_1v95); the flow still repairs at ss 100 C and ff -40 C with a 0.1 ns hold margin.
+- **openroad would not read the netlist without a LEF** (ORD-2010, no technology read): the
+  standalone `sta` times it.
+- **Three drivers have no parasitics** in 6_final.spef: a half adder's unused sum, the clock
+  tree's dummy load and the tie cell's unused LO, each with no load. A SPEF that missed a loaded
+  net would time it with no wire, so flow/sta.tcl lists the drivers without load and meas.flow
+  fails on any other driver left out.
+- **check_setup flags RSTN** for its missing input delay: it has none by design (asynchronous,
+  a false path). flow/sta.tcl runs check_setup's other checks (unconstrained endpoints, clocks,
+  loops) and meas.flow fails on any warning; with the output delays left out of the SDC, it
+  failed on 20 unconstrained endpoints.
+- **OpenSTA crashed** (segmentation fault) reading a property of a path from
+  find_timing_paths; `report_checks -format end` gave the outputs' arrival times instead.
