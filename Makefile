@@ -9,6 +9,8 @@
 #   make plots      the datasheet's pictures in doc/plots (the layout, with KLayout's Python module)
 #   make cards      the Verilog-A model's cards at the three corners (model/cards), from the model bench
 #   make records    long records on the model: all 64 x 64 word transitions, the band 0.9-1.1 GHz
+#   make flow       the decoder through the kit's stock ORFS flow and its timing at each corner, in
+#                   build/flow (outside CI; signoff runs the same script as its bench flow)
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -16,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
 comma := ,
 
-.PHONY: all build deps gmid gen dec model cards records layout states test pytest signoff generated crossings montecarlo plots clean
+.PHONY: all build deps gmid gen dec model cards records layout states test pytest signoff generated crossings montecarlo plots flow clean
 
 all: build states
 
@@ -168,6 +170,12 @@ crossings: build
 	} > $(CROSS_TABLE) 2>&1 || status=1; \
 	grep -q "^TABLE FAILED" $(CROSS_TABLE) && status=1; \
 	cat $(CROSS_TABLE); echo "written to $(CROSS_TABLE); exit status $$status"; exit $$status
+
+# The decoder's layout (flow/run.sh): rtl/eucvec_dec.sv through ORFS on sky130hd into build/flow,
+# then OpenSTA at the slow and fast views; prints route_violations and the setup and hold slack at
+# each corner, and the wall time. The same script is signoff's bench flow (rows flow_routed, slack_*).
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build
