@@ -3,7 +3,7 @@ eucvec design review
 
 The project's review table: every finding of the plan's reviews (R1 to R8, the second review's
 cases 1 and 2, D1 to D5 of the review of the later plan) and of the work since (C1 to C3 from the
-crossings, P1 from the power-up run, X1 and X2 from the drawn core's extraction), each with its
+crossings, P1 from the power-up run, X1 and X2 from the drawn core's extraction, M1 and M2 from the model), each with its
 failing case, its severity, the fix, and the test or run that answers it with its result now.
 
 Unless a line names another run, figures are from the CI job (``bash .ci/run``, which runs
@@ -168,9 +168,16 @@ The review of the later plan (D1 to D5)
      - the model's gm law from the single-axis sweep leaves out about 0.5 deg RMS that the other
        axis adds
      - medium
-     - the model bench measures gm in the 17 table states, both axes on, at the ports
-     - model_phase at every corner
-     - not built yet (model, eucvec:spec:model_phase in signoff/pending)
+     - the model bench (model/bench.py, model/decks/params.sp) measures each axis's gm in the 17
+       table states, both axes on as the decoder sets them, at the core's ports (outputs held,
+       an AC current into the I gates, then the Q gates, two equations for gI and gQ); the model's
+       law is a fit over those 17 points, with the PPF's outputs and the core node's admittance as
+       functions of both axes' tails
+     - row model_phase (model.phase_dev_deg) at every corner, the model bench in CI; tests/test_model.py
+       holds the fit to a known circuit and the compiled model to the fit's equations in all 64
+       states
+     - met: 0.52 / 0.73 / 0.53 deg against 1.5 (make cards, extracted core); the CI figures are in
+       the README
    * - D4
      - a reset test holding RSTN low from time 0 gives no falling edge in Verilog: all 20 outputs X
      - medium
@@ -181,10 +188,16 @@ The review of the later plan (D1 to D5)
      - ITEST gives DAC currents only; dies with equal readings at tt and ss_cold differ by 0.9 deg
        RMS
      - medium
-     - phase_table.py takes the gm law as a named input with its corner and prints the spread
-       over the corners
-     - pytest of phase_table.py
-     - not built yet (phase_table in signoff/pending)
+     - model/phase_table.py takes the readings (17 codes an axis) and a named law (tt, ss_cold,
+       ff_hot: the model's cards in model/cards) and gives each state's phase error and gain by
+       the model's equations, with the spread over the three laws as an uncertainty column
+     - tests/test_phase_table.py: ideal readings give the ideal phases; 2 % on I turns the 45 deg
+       state by -0.567 deg and 2 % on Q by +0.567 (so axes read the wrong way round fail); a
+       missing or garbled file fails; the example die (tests/cases/itest_example_tt.csv) gives the
+       model's own states under its law
+     - met: the example die's table gives 0.47 deg RMS by the tt law and 1.36 by the ss_cold law
+       (1.02 ff_hot), a spread of up to 1.9 deg in one state: the readings alone do not fix the
+       law, as the finding says
 
 Later findings
 --------------
@@ -253,3 +266,24 @@ Later findings
        schematic and to Magic's capacitance
      - tests/test_merge_parallel.py; the same bench on both netlists
      - met: states at tt gave 0.554047 deg raw and 0.554053 deg merged; CI 288 s
+   * - M1
+     - a PPF slip (one stage-2 resistor drawn at stage 1's length, 0.93 against 2 kohm) turns the
+       Q outputs about 7 deg and raises them 0.9 dB, yet the whole circuit's phase row passes it:
+       3.60 deg at tt against 4
+     - medium
+     - the model bench prints the PPF's share of the RMS phase error from its Q/I ratio under the
+       core's load (model.ppf_phase_rms_deg); the project's row ppf_share holds it to the plan's
+       budget for PPF quadrature, 1.0 deg
+     - row ppf_share at every corner; planted fault tests/faults/ppf_stage2_length.patch (the
+       circuit fault caught through a figure of the model bench)
+     - met: 0.09 / 0.81 / 0.67 deg (make cards, extracted core); the fault fails the row at all
+       three corners, 3.28 / 2.58 / 2.87 deg (``signoff run signoff/eucvec.toml --only faults``)
+   * - M2
+     - the model's parameters come from the 17 table states, all in quadrant 0 (pairs I+ and Q+);
+       quadrants 1 to 3 use the I- and Q- pairs, whose extracted wiring differs, and the model's
+       difference takes another shape there (up to -0.55 and +0.45 deg at tt)
+     - low
+     - none yet: the row holds with margin; measuring the 17 codes in quadrant 2 as well would
+       give each pair its own law (doc/failures.md, the model)
+     - row model_phase
+     - met: 0.52 / 0.73 / 0.53 deg against 1.5

@@ -673,3 +673,44 @@ lvs` was not run (it fails as installed).
   failed on 20 unconstrained endpoints.
 - **OpenSTA crashed** (segmentation fault) reading a property of a path from
   find_timing_paths; `report_checks -format end` gave the outputs' arrival times instead.
+
+## The Verilog-A model and its bench
+
+The model (model/eucvec.va) and its bench (model/bench.py) as first written; runs by `signoff sim
+signoff/eucvec.toml model` at the three corners, extracted core, other blocks schematic.
+
+- **An included file's $ROOT.** The model bench builds its decks from the project's own (it swaps
+  the top's .include for the corner's leaves or for the model's card). benches/cross.sp includes
+  benches/eucvec_dec_cosim.inc, whose d_cosim reads `$ROOT/build/dec.vvp`: signoff makes $ROOT the
+  root in every file it feeds ngspice, the bench in only the deck, and ngspice read "$root/build/
+  dec.vvp", warned of mismatched co-simulator port counts and ran the transient with the decoder
+  absent. The first settling figure came from a circuit whose words never changed; it showed as
+  a step that moved wrong. Fix: the bench inlines every project file that a deck includes,
+  $ROOT made the root in each; an ngspice line that starts with "error" fails the run.
+- **Values carried across analyses.** In params.sp the core's output level, kept with `let`
+  after the operating point, was looked up in the AC plot that followed; the hold sources then
+  pulled the outputs to 0 V and the pairs' gm came out 100 times too small (3.5e-5 S). Fix:
+  ngspice variables (`set`) carry scalars across plots, as blk_vm.sp does.
+- **A constant PPF and a constant output.** With one Q/I ratio (the mean of the states) and one
+  output impedance, the model differed from the transistors by up to 0.70 deg at tt (states 0 and
+  16, and a slope across the quadrant). The core's gates load the PPF more as their tails grow,
+  and each pair's output conductance grows as I^a with a < 1, so both axes at 65 units load the
+  output more than one at 127. Fix: 1 / vI and 1 / vQ linear in both axes' tails, and the core
+  node's G and C quadratic in them, fitted over the 17 table states: 0.24 deg in states 0..16.
+- **The bench's IREF.** The model first read its reference as V(IREF) = rref x IREF; the bench's
+  1 Mohm in parallel with IREF's source took 0.7 % of the current, and every tail with it. Fix: the
+  pin sits at the bias diode's level vref behind rref, and the tails scale with the current into it
+  against the current that the parameter runs measured (iref0, from the same bench).
+- **The planted PPF fault first ended the bench rather than a row.** With one stage-2 resistor at
+  stage 1's length, the transistors' cross steps moved wrong, and the bench stopped on its own
+  check that every step was good before it measured settling. A fault is to be caught by a figure:
+  settling is measured to each word's own final phase, whether or not the step was right (the
+  rows steps_ok judge that), and the fault now fails the row ppf_share with 3.28 / 2.58 / 2.87 deg
+  (tt / ss_cold / ff_hot) against 1.0. The transistors' own phase row does not catch it: 3.60 deg
+  at tt, inside the 4 deg limit.
+- **Left as it is: quadrants 1 and 3.** The model's per-state difference has the same shape in
+  quadrants 0 and 2 and another in 1 and 3 (up to -0.55 and +0.45 deg at tt, states 18 and 31).
+  The parameters come from the 17 table states, all in quadrant 0 (the I+ and Q+ pairs); the I-
+  and Q- pairs, which quadrants 1 to 3 use, differ in their extracted wiring. The row holds
+  (0.52 / 0.73 / 0.53 deg against 1.5, make cards); measuring the same 17 codes in quadrant 2
+  too would give each pair its own law.
