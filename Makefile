@@ -49,11 +49,12 @@ gen:
 	$(PYTHON) scripts/table.py --out $(GEN)
 	$(PYTHON) scripts/words.py $(GEN)
 
+# The decoder for the d_cosim benches: rtl/eucvec_dec.sv inside its bench wrapper
+# (tb/eucvec_dec_cosim.sv), which primes the outputs for d_cosim at start-up.
 dec: build/dec.vvp
-build/dec.vvp: rtl/eucvec_dec.sv rtl/eucvec_table.svh
+build/dec.vvp: tb/eucvec_dec_cosim.sv rtl/eucvec_dec.sv rtl/eucvec_table.svh
 	mkdir -p build
-	# EUCVEC_COSIM: the simulation-only start-up pulse on every output (see rtl/eucvec_dec.sv)
-	iverilog -g2012 -DEUCVEC_COSIM -I rtl -o $@ rtl/eucvec_dec.sv
+	iverilog -g2012 -I rtl -o $@ tb/eucvec_dec_cosim.sv rtl/eucvec_dec.sv
 
 # The main job: the 64 states at the typical corner, each state's phase, error and gain.
 states:

@@ -1,13 +1,13 @@
 * eucvec_dec_cosim: the decoder RTL (rtl/eucvec_dec.sv) acting in a transient bench through
 * ngspice's d_cosim (Icarus Verilog). Bench model only, not IP.
-* Build first, from the project's root:
-*   iverilog -g2012 -DEUCVEC_COSIM -I rtl -o build/dec.vvp rtl/eucvec_dec.sv
-* EUCVEC_COSIM is needed: d_cosim leaves its record of each output's last sent value
-* uninitialised, so a first change to a value equal to that garbage is never sent and the pin
-* stays wrong until the bit next changes (seen here without it: 6, then 9, of 41 heap-shuffled
-* runs of a smoke deck of the decoder alone held CQ2 at 0 for 50-70 ns). The define makes the RTL drive every
-* output 1 at 0.5 ns and 0 at 1 ns, which sets the record (0 of 41 runs, twice); the pins then
-* read vdd/2 (X) until the first rising CLK edge loads state 0.
+* Build first, from the project's root (make dec):
+*   iverilog -g2012 -I rtl -o build/dec.vvp tb/eucvec_dec_cosim.sv rtl/eucvec_dec.sv
+* The bench wrapper tb/eucvec_dec_cosim.sv is needed: d_cosim leaves its record of each output's
+* last sent value uninitialised, so a first change to a value equal to that garbage is never sent
+* and the pin stays wrong until the bit next changes (seen without the prime: 6, then 9, of 41
+* heap-shuffled runs of a smoke deck of the decoder alone held CQ2 at 0 for 50-70 ns). The wrapper
+* drives every output 1 at 0.5 ns and 0 at 1 ns, which sets the record (0 of 41 runs, twice); the
+* pins then read vdd/2 (X) until the first rising CLK edge loads state 0.
 * Inputs: adc_bridges, one threshold at vdd/2 above VSSD, 10 ps delay on each (equal delays keep
 * the order of CLK and word edges as the sources give it).
 * Logic: d_cosim, ports in the module's order, inputs first, bus bits MSB first; output delay

@@ -1,8 +1,8 @@
 #!/bin/sh
 # Decoder checks, from the project's root: the Icarus vector check (with the stopped-clock reset
-# case), the Yosys synthesis check, and build/dec.vvp for the d_cosim benches (built with
-# -DEUCVEC_COSIM: the output prime of rtl/eucvec_dec.sv that works around d_cosim's uninitialised
-# output record).
+# case), the Yosys synthesis check, and build/dec.vvp for the d_cosim benches (the decoder inside
+# tb/eucvec_dec_cosim.sv, the bench wrapper whose output prime works around d_cosim's
+# uninitialised output record).
 # Usage: sh tb/run_vectors.sh [vectors.csv]
 set -e
 cd "$(dirname "$0")/.."
@@ -14,4 +14,4 @@ yosys -q -l build/dec_synth.log \
 flops=$(awk '/Printing statistics/ {n = 0} /\$_DFF/ {n += $1} END {print n}' build/dec_synth.log)
 echo "dec_synth: check passed, $flops flip-flops (14 code, 6 route, 2 synchroniser: 22)"
 [ "$flops" = 22 ]
-iverilog -g2012 -DEUCVEC_COSIM -I rtl -o build/dec.vvp rtl/eucvec_dec.sv
+iverilog -g2012 -I rtl -o build/dec.vvp tb/eucvec_dec_cosim.sv rtl/eucvec_dec.sv

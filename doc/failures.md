@@ -94,14 +94,33 @@ at tt / ss_cold / ff_hot (nf_db is s2d + PPF at the I outputs, without the core)
   since removed: no configuration ran it, and sweep and cross drive the core through the same
   hook-up at every corner). Cause: ngspice's d_cosim keeps the last value sent on each output in
   memory that it never initialises, so a first change to a value equal to that garbage is never
-  sent. Fix: the decoder, compiled with
-  -DEUCVEC_COSIM for the benches only, drives every output to 1 at 0.5 ns and to 0 at 1 ns, before
-  the first clock edge; 0 of 41 runs, twice. The synthesised decoder has no such block.
+  sent. Fix: every output driven to 1 at 0.5 ns and to 0 at 1 ns, before the first clock edge; 0
+  of 41 runs, twice. The prime was first a block of the RTL compiled with -DEUCVEC_COSIM; it is now
+  the bench wrapper tb/eucvec_dec_cosim.sv, which instantiates the decoder, so the product RTL has
+  no simulation switch (cross at tt wrote the same cross.txt, byte for byte, with either build:
+  steps_ok 8, settle_ns 2.6).
 - **A missing build/dec.vvp hangs ngspice** for ten minutes: the Makefile builds it before any
   bench runs.
 - **A checker that could not fail.** In the control language, v_$pin[row] indexes the variable
   $pin, so the first smoke check compared whole vectors and passed with the co-simulation dead.
   Fix: braces (v_{$pin}[r]); each check was shown to fail on a mutated decoder.
+
+## Decoder: the logic bench and the reset test
+
+Figures from `signoff sim signoff/eucvec.toml logic` (Icarus, RTL; no corner bears on it).
+
+- No failure of the decoder: the logic bench (701 checks) and the reset test (6 cases, 124 checks)
+  pass on rtl/eucvec_dec.sv; the model's largest weight phase error is 0.30 deg (word 17) against
+  the half step of 2.8125 deg.
+- **Power-up as RSTN low from time 0.** A copy of the reset test with RSTN driven 0 from time 0
+  counted 120 unknown outputs (all 20 outputs in each of its 6 cases) and 34 failed checks,
+  though the cells reset on the level. Cause: Verilog sees no falling edge, so neither always_ff
+  block runs until a clock edge. Fix: the reset test holds RSTN at X for 10 ns while the supplies
+  ramp, then drives it low: X to 0 is a falling edge.
+- **A garbled number passed the gm law's reader.** `$sscanf` with `%f` read "0.70x9877" as 0.70
+  and dropped the rest, so a garbled law file still gave figures (caught by the pytest of garbled
+  inputs). Fix: the reader scans a string after the number and stops the bench if anything
+  follows it.
 
 ## The whole circuit against the plan's first-cut budgets (tt)
 
