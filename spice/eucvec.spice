@@ -1,9 +1,4 @@
-* eucvec: 1 GHz, 6-bit vector-modulator phase shifter, the analog top.
-* It joins the five leaves; the decoder's outputs (CI, CQ, the six routes) are its inputs here,
-* and the benches drive them with the decoder's per-state vectors or join the decoder (d_cosim).
-* Ports: RFIN (single-ended RF, 50 ohm terminated inside) OUTP OUTN (to the next stage) IREF
-* (100 uA in) ITEST (test current out, held at 0.6 V by the tester) VDD VDDC (same rail, VDDC feeds
-* only the core's loads) VSS, CI6..CI0 CQ6..CQ0 (DAC codes, MSB first), EIP EIN EIT EQP EQN EQT.
+* eucvec: 1 GHz 6-bit vector-modulator phase shifter, the analog top of the five leaves
 .subckt eucvec RFIN OUTP OUTN IREF ITEST VDD VDDC VSS
 + CI6 CI5 CI4 CI3 CI2 CI1 CI0 CQ6 CQ5 CQ4 CQ3 CQ2 CQ1 CQ0 EIP EIN EIT EQP EQN EQT
 Xbias IREF vbn vcas vbin vbcore VDD VSS eucvec_bias

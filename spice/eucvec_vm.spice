@@ -1,27 +1,14 @@
-* eucvec_vm: vector-sum core. Four LVT differential pairs (I+, I-, Q+, Q-) on shared poly loads,
-* their tails fed by two cascoded binary-weighted 7-bit NMOS current-steering DACs through one-hot
-* route switches (to the + pair, the - pair, or ITEST). Idle tails are held at VDDC (R6) so their
-* pairs stay cut off; in test mode only ET is on for the selected axis (R3).
-* Node names for probing: dac_i/dac_q (DAC outputs), ti_p ti_n tq_p tq_n (tails),
-*   is<b>/qs<b> (unit drain = cascode source of bit b), ic<b>/qc<b> (cascode drain = switch source).
-* Gain of a pair: gm*RL; gain/(gm/ID) = I_side*RL = the loads' DC drop (0.8 mA each at full axis).
-* Every on pair's gds (gm/gds about 13) loads the shared outputs, the same for both axes: so the table
-* must follow the pairs' gm (gm_ms in benches/blk_vm.sp), not one pair's voltage gain, which carries its
-* own gds (1.7 deg RMS quadrant phase error from gain at tt, 0.5 deg from gm, in a scratch run).
+* eucvec_vm: vector-sum core, four LVT pairs with their tails from two 7-bit current DACs
 .subckt eucvec_vm IP IM QP QM OUTP OUTN VDDC VDD VSS VBN VCAS
 + CI6 CI5 CI4 CI3 CI2 CI1 CI0 CQ6 CQ5 CQ4 CQ3 CQ2 CQ1 CQ0 EIP EIN EIT EQP EQN EQT ITEST
 
-* ---- loads: res_high_po w=2.85 l=3.15, about 0.5 kohm at tt (0.55 at ss_cold, res high and cold):
-* 0.8 mA gives a 0.4 V drop (0.45 V at ss_cold: outputs near 1.17 V, the buffer's input range, and the
-* pairs' Vds above 0.5 V). At a fixed output the pairs' HD3 falls with this drop, about (Vo/Vdrop)^2/64:
-* 0.32 V gave -46.8 dBc at 247 mVppd in the 45 deg state (tt); 0.4 V gives -51.3 (tt), -48.1 (ff_hot).
+* XRLP, XRLN: about 0.5 kohm, a 0.4 V drop at 0.8 mA: the pairs' HD3 falls as (Vo/Vdrop)^2, and the
+* outputs stay in the buffer's input range
 XRLP VDDC OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=3.15
 XRLN VDDC OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=3.15
 
-* ---- four LVT pairs, W = 1.625 x 16 = 26 um, L = 0.15 each side: 0.8 mA a side at full axis is
-* 30.8 uA/um (gm/ID nfet_01v8_lvt L0.15 vsb0.6: gm/ID 10.4 at 29 uA/um, Vgs 0.82 V), keeping
-* Vgs near 0.8 V for headroom (R4); the bias replica (eucvec_bias) uses the same finger at this density.
-* I+: IP pulls OUTN, so OUTP-OUTN = +gm RL (IP-IM). I-: drains crossed. Same for Q.
+* pairs: 16 x 1.625/0.15 LVT a side, 30.8 uA/um at 0.8 mA (full axis), Vgs near 0.8 V for headroom;
+* I+: IP pulls OUTN, so OUTP-OUTN = +gm RL (IP-IM); I-: drains crossed; Q the same
 XMIP1 OUTN IP ti_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 XMIP2 OUTP IM ti_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 XMIN1 OUTP IP ti_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
@@ -30,15 +17,14 @@ XMQP1 OUTN QP tq_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 a
 XMQP2 OUTP QM tq_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 XMQN1 OUTP QP tq_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 XMQN2 OUTN QM tq_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=16 mult=16 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
-* dummy gates at both ends of each pair's two islands (layout/eucvec_vm.py): off, on the tail
+* XMD*: the dummy gates at both ends of each pair's two islands, as drawn: off, on the tail
 XMDip ti_p VSS ti_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=4 mult=4 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 XMDin ti_n VSS ti_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=4 mult=4 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 XMDqp tq_p VSS tq_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=4 mult=4 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 XMDqn tq_n VSS tq_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=4 mult=4 ad=0.4712 as=0.4712 pd=3.83 ps=3.83
 
-* ---- route switches: nfet_01v8 W = 10 x 8 = 80 um, L = 0.15, gate at VDD, source near 0.55 V: about
-* 20 ohm, 31 mV at 1.6 mA (53 mV at ss_cold), a small part of the stack; holds: pfet W=1 L=0.15 pull an idle
-* tail to VDDC (R6). Route enables are buffered by two inverters (E -> e<x>b -> e<x>on).
+* route switches XMR*: 80 um, gate at VDD, about 20 ohm (31 mV at 1.6 mA); holds XMH* keep an idle
+* tail at VDDC so its pair stays cut off; each enable through two inverters (E -> e<x>b -> e<x>on)
 
 XNEip1 eipb EIP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPEip1 eipb EIP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,18 +61,10 @@ XNEqt2 eqton eqtb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XPEqt2 eqton eqtb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRqt ITEST eqton dac_q VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ---- DACs: bit b is one kit instance of 2^b units sharing their nodes, m=2^b mult=2^b (R7, R8).
-* unit  XMU: nfet_01v8 W=1.68 L=0.5 on VBN: the contract's 8 uA/um holds at Vds = Vgs, but at the
-*       unit's Vds of 0.3 V it gives 7.5 uA/um (channel-length modulation; W=1.58 gave a 1.50 mA full
-*       scale in blk_vm), so 1.68 um for a 12.7 uA LSB, full scale 1.62 mA at tt (gm/ID nfet_01v8 L0.5
-*       vsb0: gm/ID 10 at 8.7 uA/um, Vdsat 0.16 V); VCAS holds its Vds at 0.31-0.33 V over the corners.
-* casc  XMC: nfet_01v8 W=2 L=0.15 on VCAS: 6.3 uA/um (gm/ID nfet_01v8 L0.15 vsb0.3: gm/ID 16 at
-*       6 uA/um, Vdsat 0.073 V), so it needs only about 0.18 V; its gm*ro of about 17 lifts the unit's
-*       ro: the ITEST reading tracks the in-circuit tail within 0.2 % (blk_vm itest_err_pct).
-* steer XMS/XMD: nfet_01v8 W=1 L=0.15 per unit, gate at VDD: 22 mV at 12.6 uA (37 mV at ss_cold);
-*       XMD dumps to VDD. Switches work in triode: their drops, not a Vds-Vdsat margin, enter the stack.
-* inverters: code bit -> <x>off<b> (complement, drives the dump switch) -> <x>on<b> (drives XMS);
-*       second inverter doubled for bits 4-6 (larger switch gates).
+* DACs: bit b is one kit instance of 2^b units (m=2^b mult=2^b); benches read is<b>, ic<b>, qs<b>, qc<b>
+* XMU: 1.68/0.5 on VBN, 7.5 uA/um at its 0.3 V of Vds: a 12.7 uA LSB, 1.62 mA full scale
+* XMC: cascode 2/0.15 on VCAS, Vdsat 0.073 V; its gm ro of about 17 lifts the unit's ro for ITEST
+* XMS to the DAC output, XMD to VDD: 1/0.15 a unit, in triode (22 mV); XNB/XPB doubled for bits 4-6
 * DAC_I
 XMUi6 is6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 m=64 mult=64 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMCi6 ic6 VCAS is6 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -201,6 +179,6 @@ XNAq0 qoff0 CQ0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XPAq0 qoff0 CQ0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNBq0 qon0 qoff0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBq0 qon0 qoff0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the unit array's dummy ring (68 sites) and its two spare sites: drain and source on VSS, gate on VBN
+* XMUdum: the unit array's dummy ring (68 sites) and two spare sites, as drawn: gate on VBN, rest on VSS
 XMUdum VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 m=70 mult=70 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends eucvec_vm
