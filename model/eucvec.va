@@ -32,7 +32,8 @@ module eucvec(RFIN, OUTP, OUTN, IREF, ITEST, VDD, VDDC, VSS,
   parameter real vref = 0.7;        // IREF input: the bias diode's level ...
   parameter real rref = 1e3;        // ... and its resistance: IREF = (V(IREF) - vref) / rref
   parameter real iref0 = 100e-6;    // the reference current the DAC weights were measured at
-  parameter real vlog = 0.05;       // logic input: soft threshold width at VDD / 2
+  parameter real vlog = 0.15;       // logic input: soft threshold width at VDD / 2 (0.05 V stalled
+                                    // ngspice at 1.98 V: "timestep too small" in a word transition)
   // DAC bit weights (A), from ITEST in test mode
   parameter real wi0 = 12.75e-6, wi1 = 25.49e-6, wi2 = 50.98e-6, wi3 = 101.96e-6;
   parameter real wi4 = 203.91e-6, wi5 = 407.79e-6, wi6 = 815.46e-6;

@@ -733,3 +733,8 @@ signoff/eucvec.toml model` at the three corners, extracted core, other blocks sc
   and Q- pairs, which quadrants 1 to 3 use, differ in their extracted wiring. The row holds
   (0.52 / 0.73 / 0.53 deg against 1.5, make cards); measuring the same 17 codes in quadrant 2
   too would give each pair its own law.
+- **A logic threshold too sharp for ngspice.** The model reads each code and route pin as a level,
+  0.5 (1 + tanh((V - VDD/2) / vlog)). With vlog = 0.05 V the long record of all word transitions
+  stopped at ff_hot (1.98 V) with "timestep too small" at 208.8 ns of its first run, and at 223 ns
+  with the tt card at 1.98 V; at 1.8 V it ran. Fix: vlog = 0.15 V. A pin at a rail then reads
+  1 - 4e-5 at 1.62 V; the model bench's figures moved by at most 0.002 deg (make cards).
