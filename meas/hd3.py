@@ -2,7 +2,10 @@
 
 The output's complex amplitudes at f and 3f over a coherent window of whole RF cycles (uniform
 samples): hd3_dbc = 20 log10(|X(3f)| / |X(f)|). out_vppd_mv is the fundamental's peak-to-peak
-amplitude, to show that the run was at the specified swing.
+amplitude, to show that the run was at the specified swing. spectrum() gives each harmonic's level
+against the fundamental over the same window, for the datasheet's plot (scripts/plots.py), and
+drift_floor() the level that a slow drift of the output alone puts at each harmonic through that
+rectangular window: a drift dV across the window reads |dV| / (pi n N) at n f over N cycles.
 
 usage: python3 -m meas.hd3 FILE --from-ns START --cycles N [--freq 1e9]
 FILE: header 'time vout', uniformly spaced samples.
@@ -26,6 +29,52 @@ def hd3(rows, freq, start, cycles):
     if abs(first) == 0:
         raise MeasureError("no fundamental")
     return 20 * math.log10(max(abs(third), 1e-30) / abs(first)), 2 * abs(first)
+
+
+def spectrum(rows, freq, start, cycles, harmonics=9):
+    """[(n, dBc)] for n = 2..harmonics: 20 log10(|X(n f)| / |X(f)|) over the window of hd3(); a
+    harmonic at or above the samples' Nyquist frequency cannot be read and fails."""
+    if cycles < 1 or cycles != int(cycles):
+        raise MeasureError("--cycles takes a whole number, 1 or more")
+    if harmonics < 2:
+        raise MeasureError("the spectrum needs at least the second harmonic")
+    stop = start + cycles / freq
+    if rows[-1][0] < stop - 1e-12:
+        raise MeasureError(f"the data end at {rows[-1][0]:.4g} s, before the window's end {stop:.4g} s")
+    times, values = sample_times(rows), [row[1] for row in rows]
+    step = (times[-1] - times[0]) / (len(times) - 1)
+    if harmonics * freq >= 0.5 / step:
+        raise MeasureError(f"harmonic {harmonics} lies at or above the Nyquist frequency {0.5 / step:.4g} Hz")
+    first = abs(tone(times, values, freq, start, stop))
+    if first == 0:
+        raise MeasureError("no fundamental")
+    return [(n, 20 * math.log10(max(abs(tone(times, values, n * freq, start, stop)), 1e-30) / first))
+            for n in range(2, harmonics + 1)]
+
+
+def drift_floor(rows, freq, start, cycles, harmonics=9):
+    """[(n, dBc)] for n = 2..harmonics: the level at n f of the window's drift alone, |dV| / (pi n
+    cycles) against the fundamental. dV, the drift across the window, comes from the means of its
+    first and last whole cycles (which hold no part of f or its harmonics): a straight line moves
+    by dV (cycles - 1) / cycles between them."""
+    if cycles < 2 or cycles != int(cycles):
+        raise MeasureError("the drift needs a whole number of cycles, 2 or more")
+    stop = start + cycles / freq
+    if rows[-1][0] < stop - 1e-12:
+        raise MeasureError(f"the data end at {rows[-1][0]:.4g} s, before the window's end {stop:.4g} s")
+    times, values = sample_times(rows), [row[1] for row in rows]
+    first = abs(tone(times, values, freq, start, stop))
+    if first == 0:
+        raise MeasureError("no fundamental")
+
+    def mean(a, b):
+        chosen = [v for t, v in zip(times, values) if a - 1e-15 <= t < b - 1e-15]
+        if len(chosen) < 8:
+            raise MeasureError(f"only {len(chosen)} samples in {a:.4g}..{b:.4g} s")
+        return sum(chosen) / len(chosen)
+
+    change = abs(mean(stop - 1 / freq, stop) - mean(start, start + 1 / freq)) * cycles / (cycles - 1)
+    return [(n, 20 * math.log10(max(change / (math.pi * n * cycles), 1e-30) / first)) for n in range(2, harmonics + 1)]
 
 
 def main():
