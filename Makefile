@@ -7,6 +7,10 @@
 #                   crossings (outside CI); the table of every figure in build/crossings/crossings.md
 #   make montecarlo 100 mismatch samples of the states bench at tt and ss_cold (outside CI)
 #   make plots      the datasheet's pictures in doc/plots (the layout, with KLayout's Python module)
+#   make datasheet  the datasheet's curves: states, band, hd3 and noise_stages at tt, ss_cold and
+#                   ff_hot, and their PNGs in doc/plots (matplotlib, from requirements-doc.txt)
+#   make oprange    the rows over a range of IREF and of the tester's ITEST level (outside CI); the
+#                   table in build/oprange/oprange.md
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -14,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
 comma := ,
 
-.PHONY: all build deps gmid gen dec layout states test pytest signoff generated crossings montecarlo plots clean
+.PHONY: all build deps docdeps gmid gen dec layout states test pytest signoff generated crossings montecarlo plots datasheet oprange clean
 
 all: build states
 
@@ -103,6 +107,72 @@ test: pytest signoff
 PYTHON_EXE ?= python3
 plots: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/eucvec_vm.gds doc/plots/eucvec_vm_layout.png
+
+# The datasheet's curves (outside CI): one signoff sim run of the states, band, hd3 and noise_stages
+# benches at the three corners, nominal (no mismatch samples), then scripts/plots.py reads its run
+# folders and writes the PNGs. The plots' packages (matplotlib) are installed here, not by CI.
+DS_RUN := build/signoff/datasheet
+DS_JOBS ?= 2
+docdeps: build/.docdeps
+build/.docdeps: requirements-doc.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements-doc.txt
+	touch $@
+
+datasheet: layout docdeps
+	@status=0; \
+	$(SIGNOFF) sim signoff/eucvec.toml states band hd3 noise_stages --corner tt,ss_cold,ff_hot --samples 0 \
+	  -j $(DS_JOBS) --out $(DS_RUN) || status=1; \
+	$(PYTHON) -m meas.noise_stages $(DS_RUN)/spec/noise_stages/tt --temp 27 --table | grep "^state [0-9]" || status=1; \
+	$(PYTHON) scripts/plots.py $(DS_RUN) --out doc/plots || status=1; \
+	exit $$status
+
+# The operating range (outside CI): oprange/eucvec_oprange.toml includes signoff/eucvec.toml whole and
+# adds the three CI corners again with IREF (iref_ua) or the tester's ITEST level (vitest) moved. One
+# signoff sim run a value, at the three corners, so that signoff's row table speaks for that value:
+# the whole circuit's states, itest, hd3 and noise benches for IREF, itest for the ITEST level, each
+# with the rows' mismatch samples. scripts/oprange.py reads signoff's verdicts of each run and prints
+# the range in which every binding row was met; scripts/crossings.py tabulates every figure. The
+# table goes to build/oprange/oprange.md. Exit 1 if a run fails to give its table.
+OPR_CONFIG := oprange/eucvec_oprange.toml
+OPR_RUNS := build/signoff/oprange
+OPR_TABLE := build/oprange/oprange.md
+OPR_JOBS ?= 2
+OPR_IREF := 40 50 60 70 80 90 110 120 130 140 150
+OPR_ITEST := 0p3 0p4 0p5 0p7 0p8 0p9 1p0 1p2 1p4 1p6
+OPR_BENCHES := states itest hd3 noise
+OPR_CORNERS = tt_$(1),ss_cold_$(1),ff_hot_$(1)
+space := $(empty) $(empty)
+oprange: layout
+	@rm -rf build/oprange $(OPR_RUNS) && mkdir -p build/oprange
+	@status=0; start=$$(date +%s); \
+	for i in $(OPR_IREF); do \
+	  echo "signoff sim: $(OPR_BENCHES) at IREF $$i uA"; \
+	  $(SIGNOFF) sim $(OPR_CONFIG) $(OPR_BENCHES) --corner tt_iref$$i,ss_cold_iref$$i,ff_hot_iref$$i -j $(OPR_JOBS) \
+	    --out $(OPR_RUNS)/iref$$i > build/oprange/iref$$i.log 2>&1; \
+	done; \
+	for v in $(OPR_ITEST); do \
+	  echo "signoff sim: itest at ITEST $$v V"; \
+	  $(SIGNOFF) sim $(OPR_CONFIG) itest --corner tt_itest$$v,ss_cold_itest$$v,ff_hot_itest$$v -j $(OPR_JOBS) \
+	    --out $(OPR_RUNS)/itest$$v > build/oprange/itest$$v.log 2>&1; \
+	done; \
+	wall=$$(( $$(date +%s) - start )); \
+	{ echo "# eucvec operating range: the rows against IREF and the ITEST level (ngspice; eucvec_vm extracted, the other blocks schematic)"; \
+	  echo; echo "Made by make oprange ($(OPR_CONFIG)) on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), $$wall s at -j $(OPR_JOBS), one run a value:"; \
+	  echo; echo "    $(SIGNOFF) sim $(OPR_CONFIG) $(OPR_BENCHES) --corner tt_irefI,ss_cold_irefI,ff_hot_irefI -j $(OPR_JOBS) --out $(OPR_RUNS)/irefI   (I = $(OPR_IREF) uA)"; \
+	  echo "    $(SIGNOFF) sim $(OPR_CONFIG) itest --corner tt_itestV,ss_cold_itestV,ff_hot_itestV -j $(OPR_JOBS) --out $(OPR_RUNS)/itestV   (V = $(OPR_ITEST) V)"; \
+	  echo; echo "## IREF (ITEST at 0.6 V)"; echo; \
+	  $(PYTHON) scripts/oprange.py $(OPR_RUNS) iref $(subst $(space),$(comma),$(OPR_IREF)) 100 uA || echo "TABLE FAILED"; \
+	  echo; echo "## The ITEST level (IREF 100 uA; itest bench)"; echo; \
+	  $(PYTHON) scripts/oprange.py $(OPR_RUNS) itest $(subst $(space),$(comma),$(OPR_ITEST)) 0.6 V || echo "TABLE FAILED"; \
+	  echo; echo "## Every figure"; echo; \
+	  for i in $(OPR_IREF); do echo "### IREF $$i uA"; echo; \
+	    $(PYTHON) scripts/crossings.py $(OPR_RUNS)/iref$$i:$(subst $(space),$(comma),$(OPR_BENCHES)):$(call OPR_CORNERS,iref$$i) || echo "TABLE FAILED"; done; \
+	  for v in $(OPR_ITEST); do echo "### ITEST $$v V"; echo; \
+	    $(PYTHON) scripts/crossings.py $(OPR_RUNS)/itest$$v:itest:$(call OPR_CORNERS,itest$$v) || echo "TABLE FAILED"; done; \
+	} > $(OPR_TABLE) 2>&1 || status=1; \
+	grep -q "^TABLE FAILED" $(OPR_TABLE) && status=1; \
+	cat $(OPR_TABLE); echo "written to $(OPR_TABLE); exit status $$status"; exit $$status
 
 # The crossings of the specification's ranges, outside CI: crossings/eucvec_crossings.toml includes
 # signoff/eucvec.toml whole (cells, benches, post steps, rows) and adds only the crossing corners.

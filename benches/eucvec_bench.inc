@@ -9,11 +9,15 @@ vdd vdd 0 {vdd}
 * is 0 at every CI corner; a corner's params may set it to the specification's 50 mV either way.
 .param vddc_skew = 0
 vddc vddc 0 {vdd + vddc_skew}
-* IREF: 100 uA with 1 Mohm in parallel, from the supply
-iref vdd iref 100u
+* IREF: iref_ua (100 uA) with 1 Mohm in parallel, from the supply. iref_ua and vitest are 100 and
+* 0.6 at every CI corner; a corner's params may set them (the operating-range runs). The powerup
+* bench ramps IREF to 100 uA on its own.
+.param iref_ua = 100
+iref vdd iref {iref_ua*1e-6}
 rref vdd iref 1Meg
-* the tester holds ITEST at 0.6 V
-vtest itest 0 0.6
+* the tester holds ITEST at vitest (0.6 V)
+.param vitest = 0.6
+vtest itest 0 {vitest}
 rs rfsrc rfin 50
 * next stage: 200 fF each side to ground, 5 kohm differential
 cl1 outp 0 200f
