@@ -73,6 +73,7 @@ while k < 17
   let vcm = (v(outp)+v(outn))/2
   let ipin = -i(vdd) - 100e-6 - (v(vdd)-v(iref))/1e6
   let vref = v(iref)
+  * IREF: its source (100 uA at every corner that the model bench runs) and the 1 Mohm beside it
   let iref = 100e-6 + (v(vdd)-v(iref))/1e6
   echo "op $&k $&vcm $&ipin $&vref $&iref" >> params.txt
   let tmp = v(xdut.cop)
