@@ -151,10 +151,11 @@ build/.docdeps: requirements-doc.txt
 
 datasheet: layout docdeps
 	@status=0; \
-	$(SIGNOFF) sim signoff/eucvec.toml states band hd3 noise_stages --corner tt,ss_cold,ff_hot --samples 0 \
+	$(SIGNOFF) sim signoff/eucvec.toml states band hd3 noise_stages model --corner tt,ss_cold,ff_hot --samples 0 \
 	  -j $(DS_JOBS) --out $(DS_RUN) || status=1; \
 	$(PYTHON) -m meas.noise_stages $(DS_RUN)/spec/noise_stages/tt --temp 27 --table | grep "^state [0-9]" || status=1; \
 	$(PYTHON) scripts/plots.py $(DS_RUN) --out doc/plots || status=1; \
+	$(PYTHON) scripts/plot_settling.py $(DS_RUN) --out doc/plots/eucvec_settling.png || status=1; \
 	exit $$status
 
 # The operating range (outside CI): oprange/eucvec_oprange.toml includes signoff/eucvec.toml whole and
