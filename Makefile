@@ -10,7 +10,7 @@
 #   make datasheet  the datasheet's curves: states, band, hd3 and noise_stages at tt, ss_cold and
 #                   ff_hot, and their PNGs in doc/plots (matplotlib, from requirements-doc.txt)
 #   make oprange    the rows over a range of IREF and of the tester's ITEST level (outside CI); the
-#                   table in build/oprange/oprange.md
+#                   table in build/oprange/oprange.md (make oprange-table rewrites it from the runs)
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -18,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
 comma := ,
 
-.PHONY: all build deps docdeps gmid gen dec layout states test pytest signoff generated crossings montecarlo plots datasheet oprange clean
+.PHONY: all build deps docdeps gmid gen dec layout states test pytest signoff generated crossings montecarlo plots datasheet oprange oprange-table clean
 
 all: build states
 
@@ -145,7 +145,7 @@ OPR_CORNERS = tt_$(1),ss_cold_$(1),ff_hot_$(1)
 space := $(empty) $(empty)
 oprange: layout
 	@rm -rf build/oprange $(OPR_RUNS) && mkdir -p build/oprange
-	@status=0; start=$$(date +%s); \
+	@start=$$(date +%s); \
 	for i in $(OPR_IREF); do \
 	  echo "signoff sim: $(OPR_BENCHES) at IREF $$i uA"; \
 	  $(SIGNOFF) sim $(OPR_CONFIG) $(OPR_BENCHES) --corner tt_iref$$i,ss_cold_iref$$i,ff_hot_iref$$i -j $(OPR_JOBS) \
@@ -156,9 +156,14 @@ oprange: layout
 	  $(SIGNOFF) sim $(OPR_CONFIG) itest --corner tt_itest$$v,ss_cold_itest$$v,ff_hot_itest$$v -j $(OPR_JOBS) \
 	    --out $(OPR_RUNS)/itest$$v > build/oprange/itest$$v.log 2>&1; \
 	done; \
-	wall=$$(( $$(date +%s) - start )); \
+	echo "$$(( $$(date +%s) - start )) s at -j $(OPR_JOBS), on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)" > build/oprange/made
+	@$(MAKE) --no-print-directory oprange-table
+
+# the table alone, from the runs that make oprange left
+oprange-table:
+	@status=0; \
 	{ echo "# eucvec operating range: the rows against IREF and the ITEST level (ngspice; eucvec_vm extracted, the other blocks schematic)"; \
-	  echo; echo "Made by make oprange ($(OPR_CONFIG)) on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), $$wall s at -j $(OPR_JOBS), one run a value:"; \
+	  echo; echo "Made by make oprange ($(OPR_CONFIG)), $$(cat build/oprange/made), one run a value:"; \
 	  echo; echo "    $(SIGNOFF) sim $(OPR_CONFIG) $(OPR_BENCHES) --corner tt_irefI,ss_cold_irefI,ff_hot_irefI -j $(OPR_JOBS) --out $(OPR_RUNS)/irefI   (I = $(OPR_IREF) uA)"; \
 	  echo "    $(SIGNOFF) sim $(OPR_CONFIG) itest --corner tt_itestV,ss_cold_itestV,ff_hot_itestV -j $(OPR_JOBS) --out $(OPR_RUNS)/itestV   (V = $(OPR_ITEST) V)"; \
 	  echo; echo "## IREF (ITEST at 0.6 V)"; echo; \

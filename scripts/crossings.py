@@ -5,9 +5,10 @@ It reads the run folders that `signoff sim CONFIG BENCH ... --corner ... --out O
 (OUT/spec/BENCH/CORNER/run.log, and post.log where the bench has a post step) and prints one table
 a bench: a line a figure (each "name = number" that the deck or its post step printed, to 5
 significant digits), a column a corner. Mismatch samples (folders CORNER_sample_N) add a line a
-figure, "NAME, N mismatch samples", holding least..greatest. It judges nothing against a limit:
-signoff's own verdicts (its spec/table.md and what it printed) follow the figures in the file that
-`make crossings` writes.
+figure, "NAME, N mismatch samples", holding least..greatest; a corner with samples and no nominal
+folder (a bench whose rows all take samples, such as itest) is tabulated from its samples alone.
+It judges nothing against a limit: signoff's own verdicts (its spec/table.md and what it printed)
+follow the figures in the file that `make crossings` writes.
 
 A planned run that is missing, a run log with no figure, a post step with no log, or a figure
 printed as a word that is not a number is printed as such in the table and makes the exit status 1.
@@ -93,15 +94,19 @@ def tables(groups):
             order = corners_of.setdefault(bench, [])
             for corner in corners:
                 order.append(corner)
-                try:
-                    found = read_run(spec / bench / corner)
-                except TableError as error:
-                    problems.append(f"{bench} {corner}: {error}")
-                    lines.setdefault("(run)", {})[corner] = "FAILED"
-                    continue
-                for name, words in found.items():
-                    lines.setdefault(name, {})[corner] = ", ".join(words)
                 samples = samples_of(spec, bench, corner)
+                if samples and not (spec / bench / corner).exists():
+                    # a bench whose rows all take samples runs only its samples at that corner
+                    lines.setdefault("(nominal run)", {})[corner] = "none: samples only"
+                else:
+                    try:
+                        found = read_run(spec / bench / corner)
+                    except TableError as error:
+                        problems.append(f"{bench} {corner}: {error}")
+                        lines.setdefault("(run)", {})[corner] = "FAILED"
+                        continue
+                    for name, words in found.items():
+                        lines.setdefault(name, {})[corner] = ", ".join(words)
                 if not samples:
                     continue
                 pooled = {}
@@ -124,7 +129,7 @@ def render(result, corners_of, problems):
     text = []
     for bench, lines in result.items():
         corners = list(dict.fromkeys(corners_of[bench]))
-        failed = {corner for label in ("(run)",) for corner in lines.get(label, {})}
+        failed = {corner for label in ("(run)", "(nominal run)") for corner in lines.get(label, {})}
         text.append(f"## {bench}\n")
         text.append("| figure | " + " | ".join(corners) + " |")
         text.append("|---" * (len(corners) + 1) + "|")

@@ -77,3 +77,19 @@ def test_garbled_or_empty_runs_fail(tmp_path, log, post):
 def test_a_malformed_group_is_refused(tmp_path):
     assert crossings.main([f"{tmp_path}:noise"]) == 2
     assert crossings.main([]) == 2
+
+
+def test_a_corner_of_samples_alone_is_tabulated_from_them(tmp_path):
+    # itest's rows all take samples, so signoff runs no nominal itest at a corner: c1 has samples
+    # only; c2 has a nominal folder that did not run, which still fails
+    spec = tmp_path / "spec"
+    run(spec / "itest" / "c1_sample_1", "", post="itest_err_pct = 0.47\n")
+    run(spec / "itest" / "c1_sample_2", "", post="itest_err_pct = 0.12\n")
+    result, order, problems = crossings.tables([(tmp_path, ["itest"], ["c1"])])
+    assert problems == []
+    assert result["itest"]["itest_err_pct, 2 mismatch samples"] == {"c1": "0.12..0.47"}
+    assert "none: samples only" in crossings.render(result, order, problems)
+    (spec / "itest" / "c2").mkdir()
+    run(spec / "itest" / "c2_sample_1", "", post="itest_err_pct = 0.3\n")
+    _, _, problems = crossings.tables([(tmp_path, ["itest"], ["c1", "c2"])])
+    assert len(problems) == 1 and "c2" in problems[0]
