@@ -631,3 +631,41 @@ four of the five blocks are schematic; the core in them is extracted.
 
   Against the schematic's run above (tt 0.685 mean, ss_cold 1.566), the phase error is lower: the
   table is now taken from the pairs' gm at the core's ports.
+
+## Datasheet curves and operating range
+
+The benches band and noise_stages, the plots (`make datasheet`) and the operating-range runs
+(`make oprange`), on the extracted core with the other blocks schematic. No circuit was changed.
+
+- **ngspice's per-device noise, as it names it.** `.noise ... lin 1 1e9 1e9 1` (a summary every
+  point) adds each generator's output noise density (V/rtHz) to the noise plot: a kit MOSFET as
+  onoise.m.xdut.xvm.x16.msky130_fd_pr__nfet_01v8_lvt with its parts (.id, .rd, .rs, .1overf, .igs
+  ...), a resistor as onoise_r.xdut.xppf.xr10.rbody with _thermal and _1overf, a bench resistor as
+  onoise_rs. Their squares add up to onoise_spectrum's (to 1e-6 at tt), which meas.noise_stages
+  holds to 1e-4 so that a device left out or counted twice fails. `write noise_stages_$k.raw`
+  wrote a file named noise_stages_ and stopped ("k.raw: no such variable"): braces, `{$k}`.
+- **The group delay from a circular mean failed on a reversed sequence.** meas.band first took the
+  band's group delay from the 64 states' circular mean phase at each frequency; with the phase
+  running backwards (an I/Q swap) the states' phases cancel and the mean has no angle, so the post
+  step failed where the phase figures should have shown the fault. Fix: each state's own phase
+  slope across the band, averaged over the states (tests/test_band.py).
+- **The output's drift reads as harmonics.** In the hd3 bench's window (10 cycles from 10 ns) the
+  differential output's mean still moves by 0.36-0.78 mV (the settling after the operating point);
+  through the rectangular window that puts |dV| / (pi n N) at n f, -80 to -100 dBc at 4f-9f, which
+  is what the spectrum reads there. A straight-line fit over the window to measure that drift was
+  biased by the fundamental (a sine over whole cycles correlates with t): the floor came out -50.8
+  dBc against -76 dBc in a test with a known ramp. Fix: the drift from the means of the window's
+  first and last whole cycles (meas.hd3.drift_floor). HD3 itself is moved by at most 0.4 dB.
+- **HD2 as large as HD3** (-51.7 / -49.7 / -58.0 dBc at tt / ss_cold / ff_hot, no mismatch, 45 deg
+  state at 200 mVppd; HD3 -53.9 / -57.3 / -50.7): an even harmonic in a differential output with no
+  mismatch comes from the circuit's own asymmetry. No row holds HD2; which stage makes it was not
+  run.
+- **The crossings table counted itest's corners as failed runs.** Every row of the itest bench takes
+  mismatch samples, so signoff runs no nominal itest at a corner, and scripts/crossings.py reported
+  "no run.log". Fix: a corner with samples and no nominal folder is tabulated from its samples.
+- **The operating range** (doc/datasheet_parts.md): every binding row held from 60 to 140 uA of
+  IREF and from 0.4 to 1.6 V of the ITEST level, at the three corners with mismatch. Beyond: at
+  50 uA ITEST against the tail 2.38 % (ss_cold, mismatch; at 40 uA also NF 15.9 dB at ff_hot); at
+  150 uA the RMS phase error 4.09 deg at ss_cold, where the DAC margin is -52 mV; at an ITEST level
+  of 0.3 V, 3.91 % (ff_hot, mismatch). IREF is specified at 100 uA, so no row is missed; the one
+  table, measured at 100 uA, is what narrows the range on the phase side.
