@@ -641,8 +641,8 @@ The benches band and noise_stages, the plots (`make datasheet`) and the operatin
   point) adds each generator's output noise density (V/rtHz) to the noise plot: a kit MOSFET as
   onoise.m.xdut.xvm.x16.msky130_fd_pr__nfet_01v8_lvt with its parts (.id, .rd, .rs, .1overf, .igs
   ...), a resistor as onoise_r.xdut.xppf.xr10.rbody with _thermal and _1overf, a bench resistor as
-  onoise_rs. Their squares add up to onoise_spectrum's (to 1e-15 at the three corners), which meas.noise_stages
-  holds to 1e-4 so that a device left out or counted twice fails. `write noise_stages_$k.raw`
+  onoise_rs. Their squares add up to onoise_spectrum's (to 1e-15 at the three corners), which
+  meas.noise_stages holds to 1e-4 so that a device left out or counted twice fails. `write noise_stages_$k.raw`
   wrote a file named noise_stages_ and stopped ("k.raw: no such variable"): braces, `{$k}`.
 - **The group delay from a circular mean failed on a reversed sequence.** meas.band first took the
   band's group delay from the 64 states' circular mean phase at each frequency; with the phase
