@@ -8,7 +8,8 @@ failing case, its severity, the fix, and the test or run that answers it with it
 
 Unless a line names another run, figures are from the CI job (``bash .ci/run``, which runs
 ``make test``: pytest, then ``signoff run`` on ``signoff/eucvec.toml`` and
-``signoff/eucvec_vm.toml``) on a clean clone of commit c8be502 with an empty HOME. In that run
+``signoff/eucvec_vm.toml``) on a clean clone of commit 02e4094 with an empty HOME; its analog
+figures equal, to the digits given, those of the earlier job on c8be502 that some lines name. In that run
 eucvec_vm is its **extracted** layout (Magic's netlist with the parallel fingers merged, see X2)
 and the other blocks (bias, s2d, PPF, buffer) are **schematic**. Corners are written tt / ss_cold /
 ff_hot. Severity: *high*, a locked row fails or a check cannot run; *medium*, a row or a budget is
@@ -35,8 +36,9 @@ The plan's review (R1 to R8)
        missed (s2d and PPF alone 16.1 dB), so the s2d is a noise-cancelling common-gate /
        common-source balun (doc/failures.md, input chain attempt 2)
      - row nf: noise bench at every corner, states 0 and 8
-     - met, extracted core: 10.50 / 8.68 / 11.85 dB (limit 15). The whole chain's per-stage
-       breakdown for the datasheet is pending (datasheet)
+     - met, extracted core: 10.50 / 8.68 / 11.85 dB (limit 15). The per-stage breakdown
+       (noise_stages bench, make datasheet) is in the datasheet: at tt, 0 deg, the PPF gives 40 %
+       of the output noise, the core's pairs 27 %, the s2d 15 %, the source 10 %
    * - R2
      - ITEST row fails by definition: code 0 gives 0/0; a DC deck cannot clock the decoder; no word
        puts one DAC alone at a code
@@ -66,9 +68,10 @@ The plan's review (R1 to R8)
      - PH, TM, TSEL synchronous and loaded on the edge that samples them; RSTN asserts at once and
        releases through a two-flop synchroniser
      - tests/test_decoder.py (stopped-clock reset case); the flow's slack rows with input delays
-       and the logic bench's reset test
-     - partly: the reset case passes. Slack rows and the reset test are not built yet
-       (eucvec:spec:slack_*, logic_reset in signoff/pending)
+       (flow/eucvec_dec.sdc) and the logic bench's reset test
+     - met (CI job on 02e4094): slack at the slow corner 2.53 ns setup, 0.17 ns hold; at the fast
+       corner 4.10 and 0.10 ns, with PH, TM and TSEL arriving 0.1 to 2.0 ns after the edge; the
+       reset test's releases near an edge give 0 unknown outputs and state 0, then the word
    * - R6
      - VDD and VDDC 0.36 V apart collapse the pairs' Vds; idle tails held at VDD conduct into VDDC
      - medium
@@ -115,8 +118,11 @@ The second review of the plan (cases 1 and 2)
      - medium
      - settle_ns (meas/demod.py) from the clock edge that loads a word
      - the project's row settling (cross bench, every corner); the sweep at tt over all 64 steps
-     - transistor side met, extracted core: 2.6 / 3.3 / 2.5 ns (limit 10), 4.3 ns over the 64
-       steps at tt. The model's side is not built yet (model_settling in signoff/pending)
+     - met, extracted core: 2.6 / 3.3 / 2.5 ns (limit 10), 4.3 ns over the 64 steps at tt. The
+       model's settling comes from these runs: the model bench sets its tails' pole so that its
+       worst cross settling matches the transistors', and prints it (row model_settling: 2.6 /
+       3.3 / 2.5 ns); over all 4,096 word transitions the model settles within 2.7 / 3.5 / 2.6 ns
+       (make records)
    * - 2
      - with a stoppable clock the edges that load a word are undefined; the first word after reset
        is lost
@@ -181,9 +187,12 @@ The review of the later plan (D1 to D5)
    * - D4
      - a reset test holding RSTN low from time 0 gives no falling edge in Verilog: all 20 outputs X
      - medium
-     - power-up modelled as RSTN undriven, then low with no clock edge
-     - logic_reset (logic.unknown_outputs)
-     - not built yet (eucvec:spec:logic_reset in signoff/pending)
+     - the reset test (tb/eucvec_dec_reset_tb.sv) models power-up as RSTN undriven (X) for 10 ns,
+       then low with no clock edge; its other cases release RSTN 50 and 20 ps before and after a
+       rising edge and reset in the middle of a word sequence
+     - row logic_reset (logic.unknown_outputs, bench logic) in CI; tests/test_logic.py
+     - met: 0 unknown outputs over the six cases (CI job on 02e4094). A copy driven with RSTN low
+       from time 0 counted 120 (doc/failures.md); a copy that leaves CI out of the reset counts 42
    * - D5
      - ITEST gives DAC currents only; dies with equal readings at tt and ss_cold differ by 0.9 deg
        RMS

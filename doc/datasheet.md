@@ -71,29 +71,69 @@ core's input inverters; spice/eucvec.spice, the analog top, has them as inputs.
 | VDD, VDDC, VDDD | 1.62 V | 1.8 V | 1.98 V | VDDC within 50 mV of VDD (crossings, outside CI) |
 | temperature | -40 C | 27 C | 85 C | |
 | process | ss | tt | ff | sf and fs at the crossings (outside CI) |
-| IREF | 60 uA | 100 uA | 140 uA | every binding row met at 60-140 uA at the three corners (make oprange); 50 and 150 uA miss |
+| IREF | 60 uA | 100 uA | 140 uA | every binding row met at 60-140 uA at the three corners (make oprange); 50 and 150 uA miss. The DACs' margin at ss_cold falls to 49 mV at 120 uA and -23 mV at 140 uA: 70-110 uA keeps it above 100 mV |
 | tester's ITEST level | 0.4 V | 0.6 V | 1.6 V | the itest row met at 0.4-1.6 V at the three corners (make oprange); 0.3 V misses; nothing above 1.6 V was run |
 | RF source | | 50 ohm | | |
 | output load | | 200 fF a side to VSS, 5 kohm differential | | the benches' model of the next stage |
 | CLK | | 100 MHz | | may stop between word updates |
 
-**The range of IREF and of the tester's ITEST level** comes from `make oprange` (on commit d424e04,
-whose analog netlists are the CI job's; 2,350 s at -j 2): oprange/eucvec_oprange.toml includes
-signoff/eucvec.toml whole and adds the three CI corners again with IREF or the ITEST level moved,
-one `signoff sim` run a value with the rows' mismatch samples, and scripts/oprange.py reads
-signoff's verdicts. Extracted core, other blocks schematic.
+**The range of IREF and of the tester's ITEST level.** The rows, run again at the three corners with IREF or the tester's ITEST level moved from its
+nominal 100 uA and 0.6 V (oprange/eucvec_oprange.toml includes the CI configuration whole and adds
+only those corners). One `signoff sim` run a value, each at tt, ss_cold and ff_hot with the rows'
+mismatch samples (8 fixed seeds for the RMS phase error, the gain variation at the extremes and
+ITEST); signoff judged every row, and scripts/oprange.py read its verdicts. Extracted core, other
+blocks schematic. 2350 s at -j 2 on commit d424e04:
 
-| IREF (uA; states, itest, hd3, noise benches) | 40 | 50 | 60-140 | 150 |
+    make oprange      # table in build/oprange/oprange.md
+    # runs, for I = 40 50 60 70 80 90 110 120 130 140 150 and V = 0p3 0p4 0p5 0p7 0p8 0p9 1p0 1p2 1p4 1p6:
+    #   signoff sim oprange/eucvec_oprange.toml states itest hd3 noise --corner tt_irefI,ss_cold_irefI,ff_hot_irefI -j 2 --out build/signoff/oprange/irefI
+    #   signoff sim oprange/eucvec_oprange.toml itest --corner tt_itestV,ss_cold_itestV,ff_hot_itestV -j 2 --out build/signoff/oprange/itestV
+
+| range (every binding row met at tt, ss_cold and ff_hot, with mismatch) | low | high | first miss below | first miss above |
 |---|---|---|---|---|
-| every binding row met at tt, ss_cold, ff_hot | no: NF 15.9 dB (ff_hot), ITEST 5.0 % (ss_cold, mismatch) | no: ITEST 2.38 % (ss_cold, mismatch) | yes | no: RMS phase error 4.09 deg (ss_cold), 4.27 with mismatch |
+| IREF (ITEST at 0.6 V) | 60 uA | 140 uA | 50 uA: ITEST against tail 2.38 % (ss_cold, mismatch sample 8; limit 2 %) | 150 uA: RMS phase error 4.09 deg (ss_cold; 4.27 with mismatch; limit 4 deg) |
+| the tester's ITEST level (IREF 100 uA) | 0.4 V | 1.6 V (the highest run; the lowest supply is 1.62 V) | 0.3 V: ITEST against tail 3.91 % (ff_hot, mismatch sample 7) | none run |
 
-| ITEST level (V; itest bench) | 0.3 | 0.4-1.6 |
-|---|---|---|
-| the itest row met at tt, ss_cold, ff_hot, 8 mismatch samples | no: 3.9 % (ff_hot) | yes |
+The worst of the three corners for each row (mismatch rows: the worst of 24 samples):
 
-At 40 uA the DACs' least Vds - Vdsat falls to 17 mV at tt and -2 mV at ff_hot (states bench of that
-run); at 150 uA the RMS phase error passes 4 deg at ss_cold, with the table's codes measured at
-100 uA. The values between were run at 10 uA steps and all met; 100 uA and 0.6 V are the CI job's.
+| IREF, uA | RMS phase error, deg (with mismatch) | RMS gain variation, dB (with mismatch) | weakest gain, dB | HD3, dBc | NF, dB | ITEST against tail, % | DAC margin at ss_cold, mV |
+|---|---|---|---|---|---|---|---|
+| 40 | 3.56 (3.74), ff_hot | 0.59 (0.61) | 7.99 | -40.2, ff_hot | **15.9**, ff_hot | **5.01**, ss_cold | 27 |
+| 50 | 3.07 (3.26), ff_hot | 0.53 (0.55) | 10.3 | -42.6, ff_hot | 14.5, ff_hot | **2.38**, ss_cold | 52 |
+| 60 | 2.60 (2.79), ff_hot | 0.48 (0.49) | 12.0 | -44.5, ff_hot | 13.6, ff_hot | 1.23, ss_cold | 78 |
+| 70 | 2.15 (2.34), ff_hot | 0.43 (0.44) | 13.3 | -46.3, ff_hot | 13.0, ff_hot | 0.69, ss_cold | 105 |
+| 80 | 1.71 (1.90), ff_hot | 0.38 (0.40) | 14.3 | -47.9, ff_hot | 12.5, ff_hot | 0.47, ff_hot | 124 |
+| 90 | 1.30 (1.48), ff_hot | 0.34 (0.36) | 15.0 | -49.4, ff_hot | 12.1, ff_hot | 0.48, ff_hot | 122 |
+| 100 (CI) | 1.32 (1.48), ss_cold | 0.30 (0.32) | 15.6 | -50.7, ff_hot | 11.9, ff_hot | 0.50, ff_hot | 112 |
+| 110 | 1.86 (2.03), ss_cold | 0.26 (0.28) | 16.0 | -52.2, ff_hot | 11.7, ff_hot | 0.51, ff_hot | 85 |
+| 120 | 2.41 (2.56), ss_cold | 0.22 (0.24) | 16.3 | -53.6, ff_hot | 11.5, ff_hot | 0.53, ff_hot | 49 |
+| 130 | 2.95 (3.10), ss_cold | 0.17 (0.20) | 16.5 | -55.0, ff_hot | 11.4, ff_hot | 0.55, ff_hot | 12 |
+| 140 | 3.49 (3.64), ss_cold | 0.23 (0.26) | 16.7 | -51.9, ss_cold | 11.3, ff_hot | 0.57, ff_hot | -23 |
+| 150 | **4.09 (4.27)**, ss_cold | 0.41 (0.46) | 16.8 | -45.5, ss_cold | 11.3, ff_hot | 0.60, ff_hot | -52 |
+
+(The 100 uA line is the CI job's, from Results. Limits: 4 deg, 0.8 dB, -4 dB,
+-40 dBc, 15 dB, 2 %. Misses in bold.)
+
+| ITEST level, V | 0.3 | 0.4 | 0.5 | 0.7 | 0.8 | 0.9 | 1.0 | 1.2 | 1.4 | 1.6 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ITEST against tail, %, worst of 24 samples (all at ff_hot) | **3.91** | 1.32 | 0.82 | 0.27 | 0.43 | 0.63 | 0.79 | 0.95 | 0.99 | 1.02 |
+
+IREF scales every current of the circuit, while the decoder's one table was measured at 100 uA:
+away from it the pairs' gm law moves off the table's, and the RMS phase error grows on both sides,
+at ff_hot below 100 uA and at ss_cold above it. At ss_cold above 120 uA the DACs' stacks also run
+out of headroom (the states bench's least Vds - Vdsat, 12 mV at 130 uA, -23 mV at 140 uA), and the
+phase row is missed at 150 uA. Below 60 uA the ITEST reading no longer tracks the in-circuit tail
+within 2 % with mismatch, and at 40 uA the NF row is missed at ff_hot as well (15.9 dB). HD3 at
+ff_hot worsens as IREF falls (-40.2 dBc at 40 uA), as the core's load drop shrinks with its
+current (the cause that the design failures give for the core's 0.4 V drop; not split by stage
+here). The stretch rows, which gate nothing: HD3 at most -50 dBc is met from 100 to 140 uA, the
+RMS phase error at most 2 deg from 80 to 110 uA.
+
+For the ITEST level, the error is least at 0.7 V (0.27 %) and grows on both sides, worst at
+ff_hot everywhere. In test mode the DAC's output sits at the ITEST level, so a low level leaves
+the cascoded stack under it less headroom than the in-circuit tail has; below 0.4 V the error
+passes 2 % (the stack's voltages in test mode were not probed). Up to 1.6 V the reading held
+within 1.02 %; no level above that was run.
 
 ## Results
 
@@ -149,7 +189,7 @@ The power row counts the analog pins at tt; the decoder's cells draw from VDDD a
 
 The curves come from one nominal run (no mismatch samples) of `make datasheet` (signoff sim of
 the states, band, hd3 and noise_stages benches at tt, ss_cold and ff_hot, then scripts/plots.py),
-made on commit 6382363 with the benches that ec7c639 then committed, 2026-12-22; every analog
+made on commit 02e108d, 2026-12-22 (a repeat gave byte-identical figures and plots); every analog
 netlist in it is the one of the CI job above (later commits changed only the netlists' comments).
 Extracted core, other blocks schematic, as in Results. The band and noise_stages benches are not
 in CI: no row reads them.

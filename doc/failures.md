@@ -770,7 +770,7 @@ The benches band and noise_stages, the plots (`make datasheet`) and the operatin
 - **The crossings table counted itest's corners as failed runs.** Every row of the itest bench takes
   mismatch samples, so signoff runs no nominal itest at a corner, and scripts/crossings.py reported
   "no run.log". Fix: a corner with samples and no nominal folder is tabulated from its samples.
-- **The operating range** (doc/datasheet_parts.md): every binding row held from 60 to 140 uA of
+- **The operating range** (the datasheet, Operating conditions): every binding row held from 60 to 140 uA of
   IREF and from 0.4 to 1.6 V of the ITEST level, at the three corners with mismatch. Beyond: at
   50 uA ITEST against the tail 2.38 % (ss_cold, mismatch; at 40 uA also NF 15.9 dB at ff_hot); at
   150 uA the RMS phase error 4.09 deg at ss_cold, where the DAC margin is -52 mV; at an ITEST level
