@@ -55,8 +55,17 @@ module eucvec(RFIN, OUTP, OUTN, IREF, ITEST, VDD, VDDC, VSS,
   parameter real tau = 0.5e-9;
 
   real s, bit, ii, iq, ifs_i, ifs_q, xi, xq, w;
-  real d, vir, vii, vqr, vqi, gpr, gpi, gnr, gni, gr, gi, cr, ci, gc, cc;
+  real d, vir, vii, vqr, vqi, gr, gi, cr, ci, gc, cc;
   real tapa, tapb, tlp;
+
+  // the pairs' gm law: c1 x + c2 x^2 + c3 x^3 + c4 x^4
+  analog function real law;
+    input x, c1, c2, c3, c4;
+    real x, c1, c2, c3, c4;
+    begin
+      law = x * (c1 + x * (c2 + x * (c3 + x * c4)));
+    end
+  endfunction
 
   // a logic level read as 0..1 about VDD / 2
   `define LVL(p) (0.5 * (1 + tanh((V(p, VSS) - 0.5 * V(VDD, VSS)) / vlog)))
@@ -105,27 +114,14 @@ module eucvec(RFIN, OUTP, OUTN, IREF, ITEST, VDD, VDDC, VSS,
     vqi = -(aq0i + aq1i * xi + aq2i * xq) / d;
 
     // ---- pairs: gm law of each pair's tail; axis gm = g(+ pair) - g(- pair) ----
-    // I axis
-    gpr = gir1 * V(tip) / 1e-3 + gir2 * pow(V(tip) / 1e-3, 2) + gir3 * pow(V(tip) / 1e-3, 3)
-        + gir4 * pow(V(tip) / 1e-3, 4);
-    gpi = gii1 * V(tip) / 1e-3 + gii2 * pow(V(tip) / 1e-3, 2);
-    gnr = gir1 * V(tin) / 1e-3 + gir2 * pow(V(tin) / 1e-3, 2) + gir3 * pow(V(tin) / 1e-3, 3)
-        + gir4 * pow(V(tin) / 1e-3, 4);
-    gni = gii1 * V(tin) / 1e-3 + gii2 * pow(V(tin) / 1e-3, 2);
-    gr = gpr - gnr;
-    gi = gpi - gni;
     // current of the I axis as a complex gain on pI: (gr + j gi) (vir + j vii)
+    gr = law(V(tip) / 1e-3, gir1, gir2, gir3, gir4) - law(V(tin) / 1e-3, gir1, gir2, gir3, gir4);
+    gi = law(V(tip) / 1e-3, gii1, gii2, 0, 0) - law(V(tin) / 1e-3, gii1, gii2, 0, 0);
     cr = gr * vir - gi * vii;
     ci = gr * vii + gi * vir;
-    // Q axis
-    gpr = gqr1 * V(tqp) / 1e-3 + gqr2 * pow(V(tqp) / 1e-3, 2) + gqr3 * pow(V(tqp) / 1e-3, 3)
-        + gqr4 * pow(V(tqp) / 1e-3, 4);
-    gpi = gqi1 * V(tqp) / 1e-3 + gqi2 * pow(V(tqp) / 1e-3, 2);
-    gnr = gqr1 * V(tqn) / 1e-3 + gqr2 * pow(V(tqn) / 1e-3, 2) + gqr3 * pow(V(tqn) / 1e-3, 3)
-        + gqr4 * pow(V(tqn) / 1e-3, 4);
-    gni = gqi1 * V(tqn) / 1e-3 + gqi2 * pow(V(tqn) / 1e-3, 2);
-    gr = gpr - gnr;
-    gi = gpi - gni;
+    // and the Q axis's
+    gr = law(V(tqp) / 1e-3, gqr1, gqr2, gqr3, gqr4) - law(V(tqn) / 1e-3, gqr1, gqr2, gqr3, gqr4);
+    gi = law(V(tqp) / 1e-3, gqi1, gqi2, 0, 0) - law(V(tqn) / 1e-3, gqi1, gqi2, 0, 0);
     cr = cr + gr * vqr - gi * vqi;
     ci = ci + gr * vqi + gi * vqr;
     // turn by +135 deg (pI lags the RF input by 135 deg at f0)

@@ -124,11 +124,6 @@ def fit_law(x, g, real_order=4, imag_order=2):
     return list(real), list(imag)
 
 
-def law(coeffs, x):
-    real, imag = coeffs
-    return sum(c * x ** (n + 1) for n, c in enumerate(real)) + 1j * sum(c * x ** (n + 1) for n, c in enumerate(imag))
-
-
 def fit(records, codes):
     """Model parameters (the names of model/eucvec.va) and the fits' worst residuals.
 
@@ -153,7 +148,8 @@ def fit(records, codes):
             params[f"g{axis}r{n}"] = c
         for n, c in enumerate(coeffs[1], 1):
             params[f"g{axis}i{n}"] = c
-        residual[f"gm_{axis}_pct"] = float(np.max(np.abs(law(coeffs, x) - g)) / np.max(np.abs(g)) * 100)
+        fitted = np.array([pair_gm(params, axis, i) for i in x * X_UNIT])
+        residual[f"gm_{axis}_pct"] = float(np.max(np.abs(fitted - g)) / np.max(np.abs(g)) * 100)
     # PPF outputs under the gates' load
     basis = np.stack([np.ones(STATES), xi, xq], 1).astype(complex)
     for axis, column in (("i", 0), ("q", 1)):

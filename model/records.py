@@ -57,11 +57,12 @@ def card_top(corner):
     path = ROOT / "model/cards" / f"eucvec_{corner}.spice"
     if not path.exists():
         raise MeasureError(f"{path} is missing: make cards writes it")
-    corner_vdd = {"tt": ("1.8", "27"), "ss_cold": ("1.62", "-40"), "ff_hot": ("1.98", "85")}
-    if corner not in corner_vdd:
-        raise MeasureError(f"corner {corner}: not one of {', '.join(corner_vdd)}")
-    vdd, temp = corner_vdd[corner]
-    return bench.model_top({"SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp}, ROOT, path)
+    import tomllib
+
+    corners = {c["name"]: c for c in tomllib.loads((ROOT / "signoff/eucvec.limits.toml").read_text())["corner"]}
+    if corner not in corners:
+        raise MeasureError(f"corner {corner}: not one of {', '.join(corners)}")
+    return bench.model_top({"SIGNOFF_VDD": str(corners[corner]["vdd"]), "SIGNOFF_TEMP": str(corners[corner]["temp"])}, ROOT, path)
 
 
 def replace_once(text, old, new):

@@ -185,3 +185,14 @@ def test_the_verilog_a_model_follows_the_fit_equations(tmp_path):
         h = fit.predict(KNOWN, int(v[3]), int(v[4]), (int(v[5]), int(v[6]), int(v[8]), int(v[9])))
         assert phases[k] == pytest.approx(math.degrees(cmath.phase(h)), abs=0.02), k
         assert gains[k] == pytest.approx(20 * math.log10(abs(h)), abs=0.01), k
+
+
+def test_an_included_project_file_gets_the_root(tmp_path):
+    """ngspice reads $ROOT in an included file as it stands: the bench inlines such files."""
+    inner = ROOT / "benches" / "eucvec_dec_cosim.inc"
+    text = bench.inline(".include $ROOT/benches/eucvec_dec_cosim.inc", ROOT)
+    assert "$ROOT" not in text and str(ROOT / "build/dec.vvp") in text
+    assert len(text.split("\n")) == len(inner.read_text().split("\n"))
+    assert bench.inline(".include /elsewhere/x.lib", ROOT) == ".include /elsewhere/x.lib"
+    with pytest.raises(MeasureError):
+        bench.inline(f".include {ROOT}/benches/absent.inc", ROOT)
