@@ -332,8 +332,9 @@ decoder's cells draw from VDDD and are not counted.
 On the Verilog-A model (`make records`, model/records.py band, the committed cards, 21 points):
 the worst RMS phase error over 0.9 to 1.1 GHz is 0.52 / 1.33 / 1.07 deg and the worst RMS gain
 variation 0.20 / 0.16 / 0.31 dB at tt / ss_cold / ff_hot, against the transistors' 0.55 / 1.55 /
-1.27 deg and 0.20 / 0.16 / 0.32 dB above. The model's quadrature is two ideal all-passes, so off
-1 GHz it does not follow the PPF's own imbalance: it serves a receiver's band, not the PPF's edges.
+1.27 deg and 0.20 / 0.16 / 0.32 dB above. The model's quadrature is two ideal all-passes and its
+complex gains are taken at 1 GHz alone, so off 1 GHz it does not follow the PPF's own imbalance:
+its worst over the band reads 0.22 deg lower than the transistors' at ss_cold and 0.20 at ff_hot.
 
 
 ## Settling after a word step
@@ -354,10 +355,15 @@ settling matches the transistors' (CI job on commit 02e4094), and the long recor
 | model, all 4,096 transitions: median / 99 % / worst (ns; make records, model) | 2.30 / 2.70 / 2.70 | 2.90 / 3.40 / 3.50 | 2.20 / 2.50 / 2.60 |
 | model, all 4,096 transitions: steps that moved wrong | 0 | 0 | 0 |
 
-The slowest model transitions are the steps across two quadrants into a state near an axis
-(for example 47 to 31 and 15 to 63 at ss_cold): the axis that turns on starts from zero current.
+The slowest model transitions at ss_cold include 47 to 31, 15 to 61..63 and 16 to 61..63 (3.5
+ns); at tt 3 to 45..48 and 30..33 to 12 (2.7 ns); at ff_hot 1 to 46..48 and 31..33 to 15 (2.6 ns).
 
 ![settling](plots/eucvec_settling.png)
+
+*|phase - final phase| after the clock edge that loads each of the 8 cross steps, transistors
+(solid) and model (dashed) at tt, ss_cold and ff_hot; one-cycle windows every 0.1 ns
+(meas.demod). scripts/plot_settling.py on the model bench's runs of the CI job on commit 02e4094;
+extracted core, other blocks schematic; the model at its matched tau.*
 
 
 ## ITEST and the production phase table
