@@ -1,7 +1,5 @@
-eucvec band: the 64 states across 0.9-1.1 GHz (.ac, 21 points), one process, each state's operating point after the last
-* As the states bench, without its DAC margin: phi(k, f) = phase of v(OUTP,OUTN)/v(RFIN), gain in dB,
-* the control pins carrying the decoder's vectors for state k (benches/eucvec_vectors.inc, row 3k).
-* meas.band prints the worst over frequency of the 64-state figures and the band's group delay.
+eucvec band: the 64 states across 0.9-1.1 GHz (.ac, 21 points)
+* each state's phase and gain into band.txt, for meas.band
 .include $ROOT/spice/eucvec.spice
 .include $ROOT/benches/eucvec_bench.inc
 .include $ROOT/benches/eucvec_pins.inc
@@ -15,6 +13,7 @@ let tmp = v(vdd)
 set vsup = $&tmp
 echo "k freq_hz phase_deg gain_db" > band.txt
 while k < 64
+  * state k: the pins from row 3k of the vectors
   let r = 3*k
   foreach pin $eucvec_pins
     let val = v_{$pin}[r]*$vsup

@@ -1,12 +1,12 @@
-* blk_bias: eucvec_bias alone; IREF 100 uA from the bench (current source with 1 Mohm in parallel)
+eucvec_bias block bench: the bias levels and the supply current
 .include $ROOT/spice/eucvec_bias.spice
 vdd vdd 0 {vdd}
 vss vss 0 0
-* reference current: 100 uA from VDD with 1 Mohm in parallel, as the top's bench supplies it
+* reference current as in the top's bench: 100 uA, 1 Mohm in parallel
 iref vdd iref 100u
 rref vdd iref 1meg
 xdut iref vbn vcas vbin vbcore vdd vss eucvec_bias
-* VBIN and VBCORE drive only gates (through large resistors in the s2d and PPF): no load here
+* VBIN and VBCORE drive only gates, through large resistors: no load here
 .control
 op
 let vbn = v(vbn)

@@ -1,10 +1,8 @@
 eucvec_buf block bench: gain into the next-stage load, supply current
-* The core's outputs are modelled by a source of about the core's output impedance (500 ohm a side)
-* at the core's DC level; VBN comes from the bias contract's diode fed by 100 uA.
 .include $ROOT/spice/eucvec_buf.spice
 Xdut inp inn outp outn vbn vdd 0 eucvec_buf
 vdd vdd 0 {vdd}
-* bias contract: the bias block's VBN diode, nfet_01v8 8 x 1.5625 um, L=0.5, at 100 uA (8 uA/um)
+* VBN: the bias block's diode, 8 x 1.5625/0.5, at 100 uA (8 uA/um)
 iref vdd vbn 100u
 rref vdd vbn 1Meg
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=8 mult=8 ad=0.4531 as=0.4531 pd=3.705 ps=3.705

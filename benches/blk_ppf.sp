@@ -1,15 +1,10 @@
 eucvec_ppf block bench: quadrature, gain and balance at 1 GHz
-* The PPF driven differentially (INP-INN = 1 V EMF) through the s2d's output resistances (CG-CS
-* balun): INP 480 ohm (640 ohm load || MCG's source-degenerated ro, 1.9 kohm), INN 280 ohm
-* (427 ohm load || MCS's ro, 0.82 kohm); each output loaded by the core gates as in eucvec_vm: per axis one
-* conducting LVT pair (gates on + and -, common source on a 1.6 mA sink, drains at 1.3 V) and one
-* idle pair (sources at VDD, cut off), plus 15 fF estimated wiring per output.
 .include $ROOT/spice/eucvec_ppf.spice
 
 vdd vdd 0 {vdd}
 * VBCORE stands for eucvec_bias's core gate level
 vbc vbcore 0 1.3
-* VBN from the bias contract's diode: nfet_01v8 12.5/0.5 fed 100 uA (1 Mohm in parallel)
+* VBN: the bias block's diode, 8 x 1.5625/0.5, at 100 uA (8 uA/um)
 ibn vdd vbn 100u
 rbn vdd vbn 1meg
 XMBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=8 mult=8 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
@@ -22,7 +17,7 @@ rsn sn inn 280
 
 xdut inp inn ip im qp qm vbcore 0 eucvec_ppf
 
-* core-gate load model (eucvec_vm pairs: nfet_01v8_lvt 25/0.15, 0.8 mA a device when on)
+* core-gate load: per axis one conducting LVT pair, one idle (sources at VDD)
 vdc dcore 0 1.3
 XMI1 dcore ip csi 0 sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMI2 dcore im csi 0 sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -54,7 +49,7 @@ let ppf_q_gain_db = real(db(vq/vin))
 let iq_phase_deg = real(ph(rq))*180/pi
 let iq_phase_err_deg = abs(abs(iq_phase_deg)-90)
 let iq_amp_err_db = abs(real(db(rq)))
-* differential input resistance at INP-INN (the s2d sees about half of it a side)
+* differential input resistance at INP-INN
 let zin_diff_re = real(vin/((v(sp)-v(inp))/480))
 print ppf_gain_db ppf_q_gain_db iq_phase_deg iq_phase_err_deg iq_amp_err_db
 print zin_diff_re

@@ -1,21 +1,18 @@
-* blk_vm: eucvec_bias + eucvec_vm + eucvec_buf; .ac at 1 GHz and DC test-mode check
-* It reads no device inside the core (a drawn core's devices are renumbered): the DAC margin from the
-* core's labelled nets against the Vdsat of the bench's copies of the DAC bits
-* (benches/eucvec_dac_replica.inc), the pairs' gm at the core's ports (holds on its outputs, below).
+eucvec_vm block bench: gain, ITEST, the gm law and the DAC margin
+* eucvec_bias, eucvec_vm and eucvec_buf; no device inside the core is read
 .include $ROOT/spice/eucvec_bias.spice
 .include $ROOT/spice/eucvec_vm.spice
 .include $ROOT/spice/eucvec_buf.spice
 .include $ROOT/benches/eucvec_dac_replica.inc
 vdd vdd 0 {vdd}
-* VDDC: the same rail, its own source so the core's tail current can be read
+* VDDC: the same rail on its own source, so the core's current can be read
 vddc vddc 0 {vdd}
 vss vss 0 0
 * reference current: 100 uA with 1 Mohm in parallel
 iref vdd iref 100u
 rref vdd iref 1meg
 xbias iref vbn vcas vbin vbcore vdd vss eucvec_bias
-* gate drive: differential sources at VBCORE DC (as the PPF's bias resistors give), 250 ohm a side
-* (500 ohm differential); the bench's E source only copies VBCORE (it draws nothing from it)
+* gate drive: 250 ohm a side at VBCORE's level (ecm copies it, drawing nothing)
 ecm ncm 0 vbcore 0 1
 vaip ipx ncm dc 0 ac 0.5
 vaim imx ncm dc 0 ac 0.5 180
@@ -50,13 +47,12 @@ veqn eqn 0 0
 veqt eqt 0 0
 xvm ip im qp qm coutp coutn vddc vdd vss vbn vcas ci6 ci5 ci4 ci3 ci2 ci1 ci0
 + cq6 cq5 cq4 cq3 cq2 cq1 cq0 eip ein eit eqp eqn eqt itest eucvec_vm
-* next stage: the output buffer, loaded as the top's bench loads it (200 fF a side, 5 kohm differential)
+* next stage: the output buffer, with the top's bench load
 xbuf coutp coutn outp outn vbn vdd vss eucvec_buf
 clp outp 0 200f
 cln outn 0 200f
 rlo outp outn 5k
-* the holds for gm at the ports: a DC source on each core output behind a resistor, open (1e12 ohm)
-* except while the gm is measured; then set to the output's own level and closed (1 mohm)
+* holds for gm at the ports: open (1e12 ohm) except while gm is measured
 rhp coutp hp 1e12
 vhp hp 0 dc 0
 rhn coutn hn 1e12
@@ -81,15 +77,15 @@ xrepq6 xvm.qs6 xvm.qc6 vbn vcas vss eucvec_dac_replica units=64
 + xvm.is0 xvm.ic0 xvm.is1 xvm.ic1 xvm.is2 xvm.ic2 xvm.is3 xvm.ic3 xvm.is4 xvm.ic4 xvm.is5 xvm.ic5 xvm.is6 xvm.ic6
 + xvm.qs0 xvm.qc0 xvm.qs1 xvm.qc1 xvm.qs2 xvm.qc2 xvm.qs3 xvm.qc3 xvm.qs4 xvm.qc4 xvm.qs5 xvm.qc5 xvm.qs6 xvm.qc6
 .control
-* scalars carried across analyses are ngspice variables (each analysis makes a new plot)
-* Vdsat of a copy's unit or cascode: @m.xrep<axis><b>.xmu$pvdsat, .xmc$pvdsat
+* a copy's Vdsat: @m.xrep<axis><b>.xmu$pvdsat (unit), .xmc$pvdsat (cascode)
 set pvdsat = ".msky130_fd_pr__nfet_01v8[vdsat]"
+* set variables carry scalars across analyses (each makes a new plot)
 op
 let vh = v(vdd)
 set vh = "$&vh"
 set mmin = 1
 
-* ---------- full axis I: CI = 127 on EIP, CQ = 0 on EQP ----------
+* ---- full axis I: CI = 127 on EIP, CQ = 0 on EQP ----
 let c = 127
 foreach b 6 5 4 3 2 1 0
   let w = floor(c/2^$b)
@@ -105,10 +101,7 @@ let dac_i_v = v(xvm.dac_i)
 let tail_v = v(xvm.ti_p)
 let vbc = v(vbcore)
 let outdc = v(coutp)
-* dac_margin_mv: least Vds - Vdsat over the DAC's saturated devices (units, cascodes) of every bit,
-* here and in the 45 deg state: Vds from the nets (unit v(is<b>), cascode v(ic<b>) - v(is<b>)), Vdsat
-* from the bit's copy; the steering and route switches work in triode, and their drops print as
-* steer_mv (MSB) and route_mv
+* DAC margin: the least Vds - Vdsat of every bit's unit and cascode
 let marg_min = $mmin
 foreach b 6 5 4 3 2 1 0
   let mu = v(xvm.is$b) - v(vss) - @m.xrepi{$b}.xmu$pvdsat
@@ -116,6 +109,7 @@ foreach b 6 5 4 3 2 1 0
   let marg_min = min(marg_min, min(mu, mc))
 end
 set mmin = "$&marg_min"
+* the MSB's stack; its switches, in triode, print their drops
 let unit_vds = v(xvm.is6) - v(vss)
 let unit_vdsat = @m.xrepi6.xmu$pvdsat
 let cas_vds = v(xvm.ic6) - v(xvm.is6)
@@ -142,7 +136,7 @@ print itest_ma_i itest_err_pct_i
 alter veit dc = 0
 alter veip dc = $vh
 
-* ---------- full axis Q: CQ = 127 on EQP, CI = 0 on EIP ----------
+* ---- full axis Q: CQ = 127 on EQP, CI = 0 on EIP ----
 let c = 127
 foreach b 6 5 4 3 2 1 0
   let w = floor(c/2^$b)
@@ -177,13 +171,8 @@ print itest_err_pct
 alter veqt dc = 0
 alter veqp dc = $vh
 
-* ---------- I-axis law against code (Q at code 0), I drive only ----------
-* gm_ms: the I axis's transconductance at the core's ports, as scripts/table.py measures it: with
-* each core output held at its own level by a DC source, Re(i(vhp) - i(vhn)) / v(ip,im) at 1 MHz,
-* each i the AC current that a hold takes from its output (one side's gm for a matched pair);
-* gain: OUTP-OUTN over IP-IM at 1 GHz with this pair alone on the loads and the holds open, so it also
-* carries the pair's own output conductance (the other axis adds its own in a real state): build
-* the table from gm.
+* ---- I-axis law against code (Q at code 0), I drive only ----
+* each code: gain at 1 GHz (holds open), then gm at the ports (holds closed)
 alter vaqp ac = 0
 alter vaqm ac = 0
 alter vaip ac = 0.5
@@ -210,6 +199,7 @@ foreach code 127 112 96 90 80 65 64 48 32 16 8 0
   let phase_c$code = 180/pi*cph(v(coutp,coutn)/v(ip,im)) - $phi
   let icore_ma_c$code = $it
   print gain_c$code phase_c$code icore_ma_c$code
+  * gm at the ports: each output held at its own level, 1 MHz
   alter rhp = 1e-3
   alter rhn = 1e-3
   op
@@ -225,8 +215,8 @@ foreach code 127 112 96 90 80 65 64 48 32 16 8 0
   alter rhn = 1e12
 end
 
-* ---------- 45 deg-like state: CI = CQ = 65, I and Q driven in quadrature ----------
-* 65 is T[8], the code whose gm at the ports is nearest cos 45 of full scale at tt (gm_ms_c65 above)
+* ---- 45 deg-like state: CI = CQ = 65, I and Q driven in quadrature ----
+* 65 is T[8]: its gm at the ports is nearest cos 45 deg of full scale at tt
 let c = 65
 foreach b 6 5 4 3 2 1 0
   let w = floor(c/2^$b)

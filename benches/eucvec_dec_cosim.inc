@@ -1,38 +1,20 @@
-* eucvec_dec_cosim: the decoder RTL (rtl/eucvec_dec.sv) acting in a transient bench through
-* ngspice's d_cosim (Icarus Verilog). Bench model only, not IP.
-* Build first, from the project's root (make dec):
-*   iverilog -g2012 -I rtl -o build/dec.vvp tb/eucvec_dec_cosim.sv rtl/eucvec_dec.sv
-* The bench wrapper tb/eucvec_dec_cosim.sv is needed: d_cosim leaves its record of each output's
-* last sent value uninitialised, so a first change to a value equal to that garbage is never sent
-* and the pin stays wrong until the bit next changes (seen without the prime: 6, then 9, of 41
-* heap-shuffled runs of a smoke deck of the decoder alone held CQ2 at 0 for 50-70 ns). The wrapper
-* drives every output 1 at 0.5 ns and 0 at 1 ns, which sets the record (0 of 41 runs, twice); the
-* pins then read vdd/2 (X) until the first rising CLK edge loads state 0.
-* Inputs: adc_bridges, one threshold at vdd/2 above VSSD, 10 ps delay on each (equal delays keep
-* the order of CLK and word edges as the sources give it).
-* Logic: d_cosim, ports in the module's order, inputs first, bus bits MSB first; output delay
-* 300 ps (about a sky130_fd_sc_hd flop's clock-to-output at tt).
-* Outputs: dac_bridges 0 / {vdd} above VSSD with 100 ps edges, each through 1 kohm (the bench's
-* model of the decoder's output drive). An X output would drive vdd/2.
-* Co-simulated logic draws no current: VDDD is here for the top's port list only.
-* Power-up: ivlng starts every input at 0, so an RSTN held low from time 0 gives no falling edge;
-* the outputs stay unknown until the first rising CLK edge with RSTN low loads state 0 (run the
-* clock through reset, or pull RSTN low after 1.5 ns). The first word then loads on the third
-* rising CLK edge after RSTN rises (rtl/eucvec_dec.sv header). Tried with one instance a deck.
-* A missing build/dec.vvp can hang ngspice: build it first.
+* eucvec_dec_cosim: the decoder RTL in d_cosim (Icarus), a bench model, not IP
 .subckt eucvec_dec_cosim CLK RSTN PH5 PH4 PH3 PH2 PH1 PH0 TM TSEL CI6 CI5 CI4 CI3 CI2 CI1 CI0
 + CQ6 CQ5 CQ4 CQ3 CQ2 CQ1 CQ0 EIP EIN EIT EQP EQN EQT VDDD VSSD
 
+* inputs: adc_bridges, threshold vdd/2, 10 ps each
 ain [%vd(CLK VSSD) %vd(RSTN VSSD) %vd(PH5 VSSD) %vd(PH4 VSSD) %vd(PH3 VSSD) %vd(PH2 VSSD)
 + %vd(PH1 VSSD) %vd(PH0 VSSD) %vd(TM VSSD) %vd(TSEL VSSD)]
 + [d_clk d_rstn d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0 d_tm d_tsel] dec_in
 .model dec_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
+* the decoder, from build/dec.vvp: make dec first, or ngspice can hang
 adec [d_clk d_rstn d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0 d_tm d_tsel]
 + [d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cq6 d_cq5 d_cq4 d_cq3 d_cq2 d_cq1 d_cq0
 + d_eip d_ein d_eit d_eqp d_eqn d_eqt] dec_rtl
 .model dec_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/dec.vvp"] delay=300p
 
+* outputs: dac_bridges, 0 / vdd with 100 ps edges; an X drives vdd/2
 aout [d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cq6 d_cq5 d_cq4 d_cq3 d_cq2 d_cq1 d_cq0
 + d_eip d_ein d_eit d_eqp d_eqn d_eqt]
 + [%vd(o_ci6 VSSD) %vd(o_ci5 VSSD) %vd(o_ci4 VSSD) %vd(o_ci3 VSSD) %vd(o_ci2 VSSD)

@@ -1,5 +1,4 @@
-* Static control pins for the DC and AC decks: one source a pin, set per state with
-* "alter" from the vectors of benches/eucvec_vectors.inc (0 or 1, times the supply).
+* control pins of the DC and AC decks, one source each, set per state
 vci6 ci6 0 0
 vci5 ci5 0 0
 vci4 ci4 0 0

@@ -1,7 +1,5 @@
-eucvec hd3: third harmonic at 200 mVppd differential output, 45 degree state, transient
-* The input level comes from an .ac run in this deck: the source's EMF amplitude that gives 100 mV
-* peak (200 mVppd) of v(OUTP,OUTN) at 1 GHz. Then 20 ns of transient; meas.hd3 takes the last
-* 10 whole RF cycles (10-20 ns), sampled every 5 ps.
+eucvec hd3: HD3 at 200 mVppd output, 45 deg state (transient)
+* the output into hd3.txt; meas.hd3 reads 10 whole cycles from 10 ns
 .include $ROOT/spice/eucvec.spice
 .include $ROOT/benches/eucvec_bench.inc
 .include $ROOT/benches/eucvec_pins.inc
@@ -18,9 +16,11 @@ foreach pin $eucvec_pins
   let val = v_{$pin}[r]*$vsup
   alter v$pin dc = $&val
 end
+* the source's EMF for 100 mV peak (200 mVppd) at the output
 ac lin 1 1e9 1e9
 let emf = 0.1/mag((v(outp)-v(outn))/v(rfsrc))
 alter @vs[sin] = [ 0 $&emf 1e9 ]
+* 20 ns, sampled every 5 ps
 tran 5p 20n 0 5p
 linearize v(outp) v(outn)
 let vout = v(outp)-v(outn)

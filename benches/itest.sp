@@ -1,7 +1,5 @@
-eucvec itest: ITEST reading against the in-circuit tail current, every table code on both axes
-* For each pair of rows of benches/eucvec_vectors.inc (a state that puts code T[j] on the axis, in
-* normal mode and in test mode for that axis): I(VDDC) in both, I(ITEST) in test mode (ITEST held
-* at 0.6 V). meas.itest computes the error; the mismatch samples come from the row's seeds.
+eucvec itest: ITEST against the in-circuit tail, every table code
+* each code in normal and in test mode into itest.txt, for meas.itest
 .include $ROOT/spice/eucvec.spice
 .include $ROOT/benches/eucvec_bench.inc
 .include $ROOT/benches/eucvec_pins.inc
@@ -15,6 +13,7 @@ let tmp = v(vdd)
 set vsup = $&tmp
 echo "axis j code ivddc_norm ivddc_test itest_test" > itest.txt
 while i < 34
+  * normal mode: I(VDDC)
   let r = it_norm[i]
   foreach pin $eucvec_pins
     let val = v_{$pin}[r]*$vsup
@@ -23,6 +22,7 @@ while i < 34
   op
   let tmp = i(vddc)
   set inorm = $&tmp
+  * test mode on the code's axis: I(VDDC) and I(ITEST)
   let r = it_test[i]
   foreach pin $eucvec_pins
     let val = v_{$pin}[r]*$vsup

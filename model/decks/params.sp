@@ -1,14 +1,5 @@
-eucvec model parameters: DAC bit weights, the pairs' gm in the 17 table states, PPF and output transfer
-* One process at the corner: the whole circuit (model/bench.py puts the corner's models and leaves, the core extracted
-* once drawn). The model bench writes every figure into params.txt; model/fit.py reads it.
-* DAC weights: test mode on each axis, code 2^b and code 0, ITEST held at 0.6 V by the tester.
-* gm at the core's ports (design review D3): in states k = 0..16 (the 17 table codes on each axis,
-* both axes as the decoder sets them) the core's outputs are held at their operating point by DC
-* sources behind 1 mohm, and an AC current is pushed into the I gates, then into the Q gates; the
-* held output current against the two gate voltages gives gI and gQ (two equations, two unknowns).
-* At each state's operating point, the outputs' common mode, the VDD pin's current (the bench's
-* VDD source less IREF's source and its 1 Mohm), and IREF's level and current. With the holds open, the PPF's outputs and the whole circuit's output per volt at RFIN, and the
-* output transimpedance (an AC current into the core's outputs).
+eucvec model parameters: DAC weights, gm, PPF and output transfer
+* one process at the corner; params.txt, for model/fit.py
 .include $ROOT/spice/eucvec.spice
 .include $ROOT/benches/eucvec_bench.inc
 .include $ROOT/benches/eucvec_pins.inc
@@ -19,7 +10,7 @@ rhp xdut.cop hp 1e12
 rhn xdut.con hn 1e12
 vhp hp 0 dc 0
 vhn hn 0 dc 0
-* AC injections: into the I gates, into the Q gates, into the core's outputs (differential)
+* AC current injections: I gates, Q gates, core outputs, output pins
 iinji xdut.im xdut.ip dc 0 ac 0
 iinjq xdut.qm xdut.qp dc 0 ac 0
 iinjo xdut.con xdut.cop dc 0 ac 0
@@ -30,7 +21,7 @@ op
 let tmp = v(vdd)
 set vsup = $&tmp
 echo "# eucvec model parameters" > params.txt
-* ---- DAC bit weights through ITEST: test mode on one axis, the other routed at code 0 ----
+* ---- DAC bit weights through ITEST: test mode on one axis ----
 foreach ax i q
   foreach pin $eucvec_pins
     alter v$pin dc = 0
@@ -73,7 +64,7 @@ while k < 17
   let vcm = (v(outp)+v(outn))/2
   let ipin = -i(vdd) - 100e-6 - (v(vdd)-v(iref))/1e6
   let vref = v(iref)
-  * IREF: its source (100 uA at every corner that the model bench runs) and the 1 Mohm beside it
+  * IREF: its source's 100 uA and the 1 Mohm beside it
   let iref = 100e-6 + (v(vdd)-v(iref))/1e6
   echo "op $&k $&vcm $&ipin $&vref $&iref" >> params.txt
   let tmp = v(xdut.cop)
@@ -91,7 +82,7 @@ while k < 17
   let a5 = real(h)
   let a6 = imag(h)
   echo "rf $&k $&a1 $&a2 $&a3 $&a4 $&a5 $&a6" >> params.txt
-  * output transimpedance to the pins and at the core's outputs: RF off, a differential AC current into the core's outputs
+  * output transimpedance: RF off, an AC current into the core's outputs
   alter vs ac = 0
   alter iinjo ac = 1
   ac lin 1 1e9 1e9
@@ -103,7 +94,7 @@ while k < 17
   let a4 = imag(zc)
   echo "zout $&k $&a1 $&a2 $&a3 $&a4" >> params.txt
   alter iinjo ac = 0
-  * the pins' own impedance with the bench's load: a differential AC current into OUTP, OUTN
+  * the pins' impedance with the bench's load: an AC current into OUTP, OUTN
   alter iinjb ac = 1
   ac lin 1 1e9 1e9
   let z = v(outp)-v(outn)
@@ -111,7 +102,7 @@ while k < 17
   let a2 = imag(z)
   echo "zpin $&k $&a1 $&a2" >> params.txt
   alter iinjb ac = 0
-  * gm at the ports: outputs held at their operating point
+  * gm at the ports: outputs held at their operating point, I then Q gates
   alter vhp dc = $vcp
   alter vhn dc = $vcn
   alter rhp = 1e-3

@@ -1,7 +1,5 @@
-eucvec model bench: the 64 states at 1 GHz (.ac), each operating point after the last
-* Run twice at a corner by the model bench: on the transistors (spice/eucvec.spice over the corner's
-* leaves) and with the model in its place (the .include line below swapped for the model's card).
-* phi(k) = phase of v(OUTP,OUTN)/v(RFIN), gain in dB; control pins from the decoder's vectors.
+eucvec model bench: the 64 states at 1 GHz (.ac)
+* run on the transistors, and with the model's card in place of the top
 .include $ROOT/spice/eucvec.spice
 .include $ROOT/benches/eucvec_bench.inc
 .include $ROOT/benches/eucvec_pins.inc
@@ -16,6 +14,7 @@ let tmp = v(vdd)
 set vsup = $&tmp
 echo "k phase_deg gain_db" > states.txt
 while k < 64
+  * state k: the pins from row 3k of the vectors
   let r = 3*k
   foreach pin $eucvec_pins
     let val = v_{$pin}[r]*$vsup
