@@ -42,6 +42,8 @@ block, is doc/datasheet.md.
 Every figure below is from the CI job (`bash .ci/run`, which runs `make test`: the pytest suite,
 then `signoff run` on signoff/eucvec.toml and signoff/eucvec_vm.toml) on a clean clone of commit
 02e4094 (2026-12-22, empty HOME, 429 s on 8 cores); **both configurations ended SIGNOFF PASS**.
+The job was run again on commit 9418c23, after the netlists' and benches' comments were trimmed:
+green in 429 s, with every figure below unchanged.
 In that run the core eucvec_vm is its **extracted** layout (Magic's netlist through signoff, C
 only, parallel fingers merged) and the bias, s2d, PPF and output buffer are **schematic**: each
 analog figure is marked "extracted core" (signoff's own table says "met on the schematic", since

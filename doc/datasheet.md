@@ -140,7 +140,8 @@ within 1.02 %; no level above that was run.
 Every figure in this table is from the CI job (`bash .ci/run`: `make test`, which runs the pytest
 suite and `signoff run` on signoff/eucvec.toml and signoff/eucvec_vm.toml) on a clean clone of
 commit 02e4094 with an empty HOME, 2026-12-22, 429 s on 8 cores; both configurations ended
-**SIGNOFF PASS**. Netlist: **extracted core** means the vector-sum core eucvec_vm as its extracted
+**SIGNOFF PASS**. The same job on commit 9418c23 (comments of the netlists and benches trimmed)
+was green again with every figure unchanged. Netlist: **extracted core** means the vector-sum core eucvec_vm as its extracted
 layout (Magic's netlist through signoff, C only, parallel fingers merged) with the bias, s2d, PPF
 and buffer as **schematic** netlists with estimated wire loads; signoff's own table calls these
 rows "met on the schematic", since four of the five blocks are schematic. **model**: the Verilog-A
