@@ -10,18 +10,24 @@ class MeasureError(Exception):
     """The data cannot give the figure: missing, short, garbled or non-finite."""
 
 
+def read_text(path):
+    """The text of path; a missing or unreadable file raises MeasureError."""
+    from pathlib import Path
+
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+
+
 def read_table(path, columns, rows=None):
     """Rows of whitespace-separated numbers from path, after one header line naming the columns.
 
     columns: the header's words, in order. rows: the exact count expected, or None for any (>= 1).
     Returns a list of tuples of floats."""
     import math
-    from pathlib import Path
 
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    text = read_text(path)
     lines = [line.split() for line in text.strip().split("\n") if line.strip()]
     if not lines or lines[0] != list(columns):
         raise MeasureError(f"{path}: the header is not '{' '.join(columns)}'")

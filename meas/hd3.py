@@ -17,13 +17,18 @@ from . import MeasureError, emit, main_guard, read_table
 from .demod import sample_times, tone
 
 
-def hd3(rows, freq, start, cycles):
-    if cycles < 1 or cycles != int(cycles):
-        raise MeasureError("--cycles takes a whole number, 1 or more")
+def window(rows, freq, start, cycles, least=1):
+    """(times, values, stop) of a window of whole cycles from start, checked to lie in the data."""
+    if cycles < least or cycles != int(cycles):
+        raise MeasureError(f"the window takes a whole number of cycles, {least} or more")
     stop = start + cycles / freq
     if rows[-1][0] < stop - 1e-12:
         raise MeasureError(f"the data end at {rows[-1][0]:.4g} s, before the window's end {stop:.4g} s")
-    times, values = sample_times(rows), [row[1] for row in rows]
+    return sample_times(rows), [row[1] for row in rows], stop
+
+
+def hd3(rows, freq, start, cycles):
+    times, values, stop = window(rows, freq, start, cycles)
     first = tone(times, values, freq, start, stop)
     third = tone(times, values, 3 * freq, start, stop)
     if abs(first) == 0:
@@ -34,14 +39,9 @@ def hd3(rows, freq, start, cycles):
 def spectrum(rows, freq, start, cycles, harmonics=9):
     """[(n, dBc)] for n = 2..harmonics: 20 log10(|X(n f)| / |X(f)|) over the window of hd3(); a
     harmonic at or above the samples' Nyquist frequency cannot be read and fails."""
-    if cycles < 1 or cycles != int(cycles):
-        raise MeasureError("--cycles takes a whole number, 1 or more")
     if harmonics < 2:
         raise MeasureError("the spectrum needs at least the second harmonic")
-    stop = start + cycles / freq
-    if rows[-1][0] < stop - 1e-12:
-        raise MeasureError(f"the data end at {rows[-1][0]:.4g} s, before the window's end {stop:.4g} s")
-    times, values = sample_times(rows), [row[1] for row in rows]
+    times, values, stop = window(rows, freq, start, cycles)
     step = (times[-1] - times[0]) / (len(times) - 1)
     if harmonics * freq >= 0.5 / step:
         raise MeasureError(f"harmonic {harmonics} lies at or above the Nyquist frequency {0.5 / step:.4g} Hz")
@@ -57,12 +57,7 @@ def drift_floor(rows, freq, start, cycles, harmonics=9):
     cycles) against the fundamental. dV, the drift across the window, comes from the means of its
     first and last whole cycles (which hold no part of f or its harmonics): a straight line moves
     by dV (cycles - 1) / cycles between them."""
-    if cycles < 2 or cycles != int(cycles):
-        raise MeasureError("the drift needs a whole number of cycles, 2 or more")
-    stop = start + cycles / freq
-    if rows[-1][0] < stop - 1e-12:
-        raise MeasureError(f"the data end at {rows[-1][0]:.4g} s, before the window's end {stop:.4g} s")
-    times, values = sample_times(rows), [row[1] for row in rows]
+    times, values, stop = window(rows, freq, start, cycles, least=2)
     first = abs(tone(times, values, freq, start, stop))
     if first == 0:
         raise MeasureError("no fundamental")

@@ -28,7 +28,7 @@ import math
 import re
 from pathlib import Path
 
-from . import MeasureError, emit, main_guard
+from . import MeasureError, emit, main_guard, read_text
 from .nf import nf_db
 
 GROUPS = ["source", "s2d", "ppf", "core_pairs", "core_loads", "core_dacs", "buf", "bias", "bench"]
@@ -42,10 +42,7 @@ SUM_TOLERANCE = 1e-4
 
 def read_raw(path):
     """{vector name: value} of an ASCII raw file of one real point."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    lines = read_text(path).split("\n")
     head = {}
     for number, line in enumerate(lines):
         if line.startswith("Variables:"):

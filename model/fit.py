@@ -25,7 +25,7 @@ import math
 
 import numpy as np
 
-from meas import MeasureError
+from meas import MeasureError, read_text
 
 F0 = 1e9
 W0 = 2 * math.pi * F0
@@ -38,10 +38,7 @@ LOAD_C_DIFF = 100e-15
 
 def parse(path):
     """The records of params.txt, checked whole."""
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    lines = read_text(path).split("\n")
     dac = {"i": {}, "q": {}}
     op, rf, zout, zpin, gm = {}, {}, {}, {}, {}
     ended = False

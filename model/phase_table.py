@@ -28,7 +28,7 @@ import math
 import sys
 from pathlib import Path
 
-from meas import MeasureError, main_guard
+from meas import MeasureError, main_guard, read_text
 from meas.phase import STEP_DEG, phase_errors, rms
 
 from . import fit
@@ -41,10 +41,7 @@ VECTORS = ROOT / "benches/eucvec_vectors.csv"
 
 def read_card(path):
     """The model's parameters from a card written by model/bench.py (lines '+ name=value')."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    lines = read_text(path).split("\n")
     params = {}
     for line in lines:
         if line.startswith("+"):
@@ -62,10 +59,7 @@ def read_card(path):
 
 def states(vectors=VECTORS):
     """Each state's (CI, CQ, (EIP, EIN, EQP, EQN)) in normal mode, and the table T[j]."""
-    try:
-        text = Path(vectors).read_text()
-    except OSError as error:
-        raise MeasureError(f"{vectors}: {error.strerror}") from None
+    text = read_text(vectors)
     rows = [r for r in csv.DictReader(line for line in text.split("\n") if line and not line.startswith("#"))]
     normal = {int(r["k"]): r for r in rows if r["tm"] == "0"}
     if sorted(normal) != list(range(64)):
@@ -80,10 +74,7 @@ def states(vectors=VECTORS):
 
 def read_readings(path, table):
     """{axis: {code: A}} from the readings CSV, checked against the table's 17 codes on each axis."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    text = read_text(path)
     lines = [line for line in text.split("\n") if line.strip() and not line.startswith("#")]
     if not lines or [w.strip() for w in lines[0].split(",")] != ["axis", "j", "code", "itest_ua"]:
         raise MeasureError(f"{path}: the header is not 'axis,j,code,itest_ua'")
