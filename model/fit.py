@@ -26,6 +26,7 @@ import math
 import numpy as np
 
 from meas import MeasureError, read_text
+from meas.phase import phase_errors, rms
 
 F0 = 1e9
 W0 = 2 * math.pi * F0
@@ -197,13 +198,9 @@ def ppf_phase_rms(ratio, states=64):
     arg(cos t + ratio sin t), its error against t wrapped, the mean removed."""
     if not abs(ratio) > 0:
         raise MeasureError("the PPF's Q/I ratio is zero")
-    errors = []
-    for k in range(states):
-        t = 2 * math.pi * k / states
-        e = cmath.phase(complex(math.cos(t)) + ratio * math.sin(t)) - t
-        errors.append(math.degrees(math.atan2(math.sin(e), math.cos(e))))
-    mean = sum(errors) / len(errors)
-    return math.sqrt(sum((e - mean) ** 2 for e in errors) / len(errors))
+    phases = [math.degrees(cmath.phase(math.cos(t) + ratio * math.sin(t)))
+              for t in (2 * math.pi * k / states for k in range(states))]
+    return rms(phase_errors(phases, 360 / states))
 
 
 def load_impedance(r=LOAD_R, c_diff=LOAD_C_DIFF, freq=F0):

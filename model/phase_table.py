@@ -29,7 +29,7 @@ import sys
 from pathlib import Path
 
 from meas import MeasureError, main_guard, read_text
-from meas.phase import STEP_DEG, phase_errors, rms
+from meas.phase import STEP_DEG, gain_variation, phase_errors, rms
 
 from . import fit
 
@@ -119,16 +119,12 @@ def build(readings_path, law, cards=CARDS, vectors=VECTORS):
     results = {name: figures(read_card(Path(cards) / f"eucvec_{name}.spice"), readings, state_list) for name in LAWS}
     errors, gains = results[law]
     rows = []
+    means = {n: sum(results[n][1]) / 64 for n in LAWS}
     for k in range(64):
         spread_deg = max(results[n][0][k] for n in LAWS) - min(results[n][0][k] for n in LAWS)
-        means = {n: sum(results[n][1]) / 64 for n in LAWS}
         spread_db = max(results[n][1][k] - means[n] for n in LAWS) - min(results[n][1][k] - means[n] for n in LAWS)
         rows.append((k, errors[k], gains[k], spread_deg, spread_db))
-    summary = {}
-    for name in LAWS:
-        e, g = results[name]
-        mean = sum(g) / len(g)
-        summary[name] = (rms(e), math.sqrt(sum((x - mean) ** 2 for x in g) / len(g)))
+    summary = {name: (rms(e), gain_variation(g)) for name, (e, g) in results.items()}
     return rows, summary
 
 

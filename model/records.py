@@ -14,15 +14,13 @@ usage: python3 -m model.records transitions|band --corner C [--jobs N] [--out DI
 Writes DIR/NAME_CORNER.md and prints it; exits non-zero if a run or a measure fails.
 """
 import argparse
-import cmath
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from meas import MeasureError, main_guard, read_table
+from meas import band as band_measure
 from meas import demod
-from meas.phase import STEP_DEG, phase_errors, rms
 
 from . import bench
 
@@ -119,25 +117,18 @@ def band(corner, out, points=21, low=0.9e9, high=1.1e9):
     folder = out / f"band_{corner}"
     text = bench.deck(ROOT / "model/decks/states.sp", card_top(corner), ROOT)
     text = replace_once(text, "ac lin 1 1e9 1e9", f"ac lin {points} {low:g} {high:g}")
-    text = replace_once(text, 'echo "k phase_deg gain_db" > states.txt', 'echo "k freq phase_deg gain_db" > band.txt')
+    text = replace_once(text, 'echo "k phase_deg gain_db" > states.txt', 'echo "k freq_hz phase_deg gain_db" > band.txt')
     text = replace_once(text, '  echo "$&k $&phd $&gdb" >> states.txt',
                         '  let i = 0\n  while i < length(frequency)\n    let fi = real(frequency[i])\n    let pi_ = phd[i]\n'
                         '    let gi_ = gdb[i]\n    echo "$&k $&fi $&pi_ $&gi_" >> band.txt\n    let i = i + 1\n  end')
     bench.run(folder, "band", text)
-    rows = read_table(folder / "band.txt", ["k", "freq", "phase_deg", "gain_db"], rows=64 * points)
-    freqs = sorted({r[1] for r in rows})
-    if len(freqs) != points:
-        raise MeasureError(f"band.txt: {len(freqs)} frequencies, expected {points}")
-    table = []
-    for f in freqs:
-        at = sorted((r for r in rows if r[1] == f), key=lambda r: r[0])
-        errors = phase_errors([r[2] for r in at], STEP_DEG)
-        gains = [r[3] for r in at]
-        mean = sum(gains) / len(gains)
-        table.append((f, rms(errors), math.sqrt(sum((g - mean) ** 2 for g in gains) / len(gains)), mean))
+    # the transistors' band bench's measure: (f, RMS phase error, RMS gain variation, weakest gain)
+    table = band_measure.per_frequency(band_measure.read(folder / "band.txt"))
+    if len(table) != points:
+        raise MeasureError(f"band.txt: {len(table)} frequencies, expected {points}")
     lines = [f"# The 64 states across 0.9 to 1.1 GHz, Verilog-A model, corner {corner}", "",
              f"model/records.py band --corner {corner}: model/cards/eucvec_{corner}.spice, .ac lin {points}.", "",
-             "| f (GHz) | RMS phase error (deg) | RMS gain variation (dB) | mean gain (dB) |", "|---|---|---|---|"]
+             "| f (GHz) | RMS phase error (deg) | RMS gain variation (dB) | weakest gain (dB) |", "|---|---|---|---|"]
     lines += [f"| {f / 1e9:.3f} | {p:.3f} | {g:.3f} | {m:.2f} |" for f, p, g, m in table]
     lines += ["", f"- worst over the band: RMS phase error {max(t[1] for t in table):.3f} deg, "
                   f"RMS gain variation {max(t[2] for t in table):.3f} dB"]
