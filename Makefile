@@ -1,8 +1,9 @@
 # eucvec: build everything from source and run the main job (make), or the whole test (make test).
-#   make            the generated files, gm/ID tables, decoder and drawn core, then the 64-state .ac run at tt
+#   make            the generated files, decoder, model and drawn leaves, then the 64-state .ac run at tt
 #   make test       the project's test: what .ci/run runs (build, pytest, signoff on each configuration)
 #   make generated  rewrite the committed generated files (table, vectors, words) from their generators
-#   make layout     the drawn core: build/gds/eucvec_vm.gds, and its extracted netlist in build/pex
+#   make layout     the drawn leaves: build/gds/<leaf>.gds, and their extracted netlists in build/pex
+#   make gmid       the gm/ID tables for sizing (build/gmid; nothing in the build reads them)
 #   make crossings  each block's shortest bench and the whole circuit's benches at the specification's
 #                   crossings (outside CI); the table of every figure in build/crossings/crossings.md
 #   make montecarlo 100 mismatch samples of the states bench at tt and ss_cold (outside CI)
@@ -26,7 +27,7 @@ comma := ,
 
 all: build states
 
-build: deps gmid gen dec model layout
+build: deps gen dec model layout
 
 # the Python packages that the build imports, once (requirements.txt)
 deps: build/.deps
@@ -35,15 +36,19 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The drawn core (layout/eucvec_vm.py, gdstk) and its extracted netlist: Magic's extraction through
-# signoff, with each group of parallel fingers merged into one instance as the schematic has them
-# (scripts/merge_parallel.py); signoff's pex check holds that netlist to the schematic.
-layout: build/pex/eucvec_vm.spice
-build/gds/eucvec_vm.gds: layout/eucvec_vm.py build/.deps
-	$(PYTHON) layout/eucvec_vm.py --out $@
-build/pex/eucvec_vm.spice: build/gds/eucvec_vm.gds spice/eucvec_vm.spice scripts/merge_parallel.py layout/extract.toml
-	$(SIGNOFF) extract layout/extract.toml eucvec_vm
-	$(PYTHON) scripts/merge_parallel.py build/extracted/eucvec_vm.spice $@
+# The drawn leaves: each layout/<leaf>.py (gdstk, with the shared primitives of layout/prims.py)
+# draws build/gds/<leaf>.gds and lists its DC straps beside it (<leaf>.straps.json, for the
+# current-density check); Magic's extraction through signoff, with each group of parallel fingers
+# merged into one instance as the schematic has them (scripts/merge_parallel.py), gives
+# build/pex/<leaf>.spice, which signoff's pex check holds to the schematic.
+DRAWN := $(sort $(patsubst layout/%.py,%,$(wildcard layout/eucvec_*.py)))
+layout: $(DRAWN:%=build/pex/%.spice)
+build/gds/%.gds: layout/%.py layout/prims.py build/.deps
+	$(PYTHON) layout/$*.py --out $@
+build/pex/%.spice: build/gds/%.gds spice/%.spice scripts/merge_parallel.py layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml $*
+	$(PYTHON) scripts/merge_parallel.py build/extracted/$*.spice $@
+.PRECIOUS: build/gds/%.gds
 
 # The Verilog-A model, compiled by OpenVAF; the model bench (model/bench.py) loads it into ngspice.
 model: build/model/eucvec.osdi
