@@ -7,36 +7,51 @@ XMB0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=8 mult=8 ad=0.45
 XRBN IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=8
 XCBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* XMN1, XMP1: 100 uA (8 sink fingers keep the copies matched) into a PMOS diode at 0.63 uA/um, so
-* that the VBCORE copy still works with 0.13 V of Vsd at ss_cold
-XMN1 pb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=8 mult=8 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
-XMP1 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* XMN1, XMP1: 50 uA (4 sink fingers) into a PMOS diode at 0.63 uA/um; every PMOS copy below is
+* drawn in its finger, 3.125 uA a finger
+XMN1 pb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=4 mult=4 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
+XMP1 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* XMP2, XMC1, XRCS: 25 uA into a replica of the DAC cascode at its density on about 15 kohm (wide for
-* matching): the DAC unit's Vds = VCAS - Vgs(cascode) = 25 uA x R, about 0.36 V
-XMP2 VCAS pb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC1 VCAS VCAS ncs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRCS ncs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=31.6
+* VCAS, no resistor: the DAC unit's Vds is ncs = VBN - Vgs(XMK), a wide LVT follower in weak
+* inversion (6 uA in 360 um, L 0.5 as the unit), less the cascode copy's offset below: about
+* 0.3 V, the unit's Vdsat + 0.14 V at every corner, since both follow the L 0.5 threshold and
+* Vgs(XMK) falls with heat as Vdsat rises
+XMK VDD VBN ncs VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=36 mult=36 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XMS1: 25 uA at ncs, XMP2's 18.75 uA through XMC1 and the rest (about 6 uA) through XMK
+XMS1 ncs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=2 mult=2 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
+* XMP2, XMC1: 18.75 uA into four of the DAC cascode's fingers (2/0.15) at a third of its density
+* (four for matching): VCAS = ncs + Vgs(cascode copy)
+XMP2 VCAS pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC1 VCAS VCAS ncs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCCS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* XMP3, XMV1, XRVT: 25 uA into a replica of the s2d device at 8 uA/um on about 14.5 kohm:
-* VBIN = Vgs + 0.35 V, so the s2d's source node sits near 0.35 V
-XMP3 VBIN pb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMV1 VBIN VBIN nvt VSS sky130_fd_pr__nfet_01v8 w=3.125 l=0.15 ad=0.9063 as=0.9063 pd=6.83 ps=6.83
-XRVT nvt VSS VSS sky130_fd_pr__res_high_po w=0.69 l=29.7
+* XMP3, XMV1, XRVT: 37.5 uA into one finger of the s2d's common-gate device (5.2/0.15), near its
+* 6.8 uA/um, on about 10.3 kohm: VBIN = Vgs + 0.37 V, so the s2d's source node sits at 0.36 V
+XMP3 VBIN pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMV1 VBIN VBIN nvt VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.51 as=1.51 pd=10.98 ps=10.98
+XRVT nvt VSS VSS sky130_fd_pr__res_high_po w=0.69 l=20.9
 
-* XMF, XMS0: a follower from VCAS copies the DAC unit's drain (nus); the sink's 125 uA is the
-* follower's 25 uA and the LVT branch's 100 uA
-XMF VDD VCAS nus VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS0 nus VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=10 mult=10 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
-* XRCM: about 1.8 kohm, the cascode's least Vds (Vdsat + 0.1 V) and 20 mV for the LVT copy's
-* shortfall at ss_cold, less the follower's offset
+* XMF, XMS0: a follower from VCAS in eight cascode fingers copies the DAC unit's drain (nus); the
+* sink's 150 uA is the LVT branch's current and the rest the follower's
+XMF VDD VCAS nus VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS0 nus VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=12 mult=12 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
+* XRCM: about 1.8 kohm, the cascode's least Vds (its Vdsat + 0.1 V and more) above the follower
 XRCM ncm nus VSS sky130_fd_pr__res_high_po w=1.41 l=6.6
-* XMRS, XMRR: the steering and route switches at their own densities, gates at VDD
-XMRS nsw VDD ncm VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* XMRS, XMRR: the steering and route switches in their own fingers at their densities (1/0.15 a
+* 12.5 uA unit; 5/0.15 a 0.8 mA route finger), gates at VDD
+XMRS nsw VDD ncm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRR ntl VDD nsw VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* XMP4, XML1: 100 uA into two fingers of the core pair's LVT device at its full-axis density:
-* VBCORE = tail + Vgs(LVT), so the core's tails sit where the DAC stack needs them
-XMP4 VBCORE pb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* XMP4, XML1: two fingers of the core pair's LVT device at its full-axis density: VBCORE = tail +
+* Vgs(LVT). XMP4 has 1.375 times the fingers of its 100 uA share: at 1.62 V VBCORE sits 0.06 V
+* below VDD, XMP4 in triode gives about 90 uA; at 1.98 V about 135 uA, and the tails ride higher
+XMP4 VBCORE pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=22 mult=22 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XML1 VBCORE VBCORE ntl VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=2 mult=2 ad=0.4713 as=0.4713 pd=3.83 ps=3.83
+* XMD*: the dummy fingers at the ends of each row and island, as drawn: gates on the row's bar,
+* both sides on one net
+XMDA VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5625 l=0.5 m=2 mult=2 ad=0.4531 as=0.4531 pd=3.705 ps=3.705
+XMDC ncs VCAS ncs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDF nus VCAS nus VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDL ntl VBCORE ntl VSS sky130_fd_pr__nfet_01v8_lvt w=1.625 l=0.15 m=2 mult=2 ad=0.4713 as=0.4713 pd=3.83 ps=3.83
+XMDP VDD pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDQ VCAS pb VCAS VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends eucvec_bias
