@@ -30,11 +30,23 @@ def col(net):
     return CH_X0 + CH_PITCH * CH_NETS.index(net)
 
 
-def to_column(c, net, x, y, width=0.14):
-    """an m2 line at y from x to the net's column, and a via2 there"""
+def to_column(c, net, x, y, width=0.14, carries=None, name=None):
+    """an m2 line at y from x to the net's column, and a via2 there; carries: the DC current on
+    them, listed at the line's middle and at the cut"""
     xc = col(net)
     hline(c, "m2", min(x, xc) - 0.2, max(x, xc) + 0.2, y, width)
     via2(c, xc, y)
+    if carries:
+        name = name or f"{net}_{y:.2f}"
+        c.strap(f"{name}_m2", "m2", (x + xc) / 2, y, "y", width, carries)
+        c.cuts(f"{name}_via2", "via2", (xc - 0.1, y - 0.1, xc + 0.1, y + 0.1), 1, carries)
+
+
+def drain_via(c, name, x, y, carries):
+    """a via1 from a drain strip to its m2 line, listed with the strip's share"""
+    via1(c, x, y, m1=(0.26, 0.32), m2=(0.32, 0.26))
+    if carries:
+        c.cuts(f"{name}_via1", "via1", (x - 0.1, y - 0.1, x + 0.1, y + 0.1), 1, carries)
 
 
 # ---- a row of fingers with li gate bars ---------------------------------------------------------
@@ -137,15 +149,12 @@ def draw():
         if net == "VSS":
             vline(c, "m1", xk, 0.145, y_tap_a + 0.145, 0.26)
         else:
-            via1(c, xk, ya + A_TRACK[net], m1=(0.26, 0.32), m2=(0.32, 0.26))
+            drain_via(c, f"a{k}", xk, ya + A_TRACK[net], shares_a[k])
         list_strip(c, f"a{k}", xk, ya, 1.5625, shares_a[k])
     for net, t in A_TRACK.items():
         xk = [ma.sd[k] for k, n in enumerate(strips) if n == net]
         insts = [i for i, d in A_DRAIN.items() if d == net]
-        to_column(c, net, max(xk) + 0.16, ya + t)
-        c.strap(f"a_{net}", "m2", (x0 + col(net)) / 2, ya + t, "y", 0.14, [(i, 1.0) for i in insts])
-        c.cuts(f"a_{net}_via2", "via2", (col(net) - 0.1, ya + t - 0.1, col(net) + 0.1, ya + t + 0.1), 1,
-               [(i, 1.0) for i in insts])
+        to_column(c, net, max(xk) + 0.16, ya + t, carries=[(i, 1.0) for i in insts], name=f"a_{net}")
     # gate lines: VBN (upper) and IREF (lower) to their columns
     for net, yc in (("VBN", yct), ("IREF", ycb)):
         gate_pin(c, x_pin, yc)
@@ -194,12 +203,16 @@ def draw():
         xi = xg + 0.8
     c_end = xi
     # the buses: each from the channel (or its leftmost strip) to its rightmost strip
+    bus_carries = {"ncs": "XMC1", "VCAS": "XMC1", "nus": "XMF", "VDD": "XMF", "nvt": "XMV1", "VBIN": "XMV1",
+                   "ncm": "XMRS", "nsw": "XMRS", "ntl": "XMRR", "VBCORE": "XML1"}
     for net in buses:
         xs = bus_x[net]
+        carries = [(bus_carries[net], 1.0)]
         if net in CH_NETS:
-            to_column(c, net, max(xs) + 0.16, bus_y[net])
+            to_column(c, net, max(xs) + 0.16, bus_y[net], carries=carries, name=f"c_bus_{net}")
         else:
             hline(c, "m2", min(xs) - 0.16, max(xs) + 0.16, bus_y[net], 0.14)
+            c.strap(f"c_bus_{net}", "m2", (min(xs) + max(xs)) / 2, bus_y[net], "y", 0.14, carries)
     # substrate tap beside the islands, below the buses
     y = snap(y_bus0 + 0.45 * len(buses))
     tap_line(y, max(a_end, c_end))
@@ -217,11 +230,10 @@ def draw():
     sh = finger_shares(gates_k)
     k_track = {"ncs": 2.0, "VDD": 8.0}
     for k, net in enumerate(strips_k):
-        via1(c, mk.sd[k], yk + k_track[net], m1=(0.26, 0.32), m2=(0.32, 0.26))
+        drain_via(c, f"k{k}", mk.sd[k], yk + k_track[net], sh[k])
         list_strip(c, f"k{k}", mk.sd[k], yk, 10.0, sh[k])
     for net, t in k_track.items():
-        to_column(c, net, mk.sd[-1] + 0.16, yk + t, width=0.3)
-        c.strap(f"k_{net}", "m2", (x0 + col(net)) / 2, yk + t, "y", 0.3, [("XMK", 1.0)])
+        to_column(c, net, mk.sd[-1] + 0.16, yk + t, width=0.3, carries=[("XMK", 1.0)], name=f"k_{net}")
     xg = x0 - 0.6
     li_to(c, xg, mk.gx[0] + 0.25, mk.bar_yc)
     gate_pin(c, xg, mk.bar_yc)
@@ -242,12 +254,11 @@ def draw():
         if net == "VDD":
             vline(c, "m1", xk, yp, y_ntap + 0.145, 0.26)
         else:
-            via1(c, xk, yp + P_TRACK[net], m1=(0.26, 0.32), m2=(0.32, 0.26))
+            drain_via(c, f"p{k}", xk, yp + P_TRACK[net], sh[k])
         list_strip(c, f"p{k}", xk, yp, 10.0, sh[k])
     for net, t in P_TRACK.items():
         insts = [i for i, d in P_DRAIN.items() if d == net]
-        to_column(c, net, mp.sd[-1] + 0.16, yp + t)
-        c.strap(f"p_{net}", "m2", (x0 + col(net)) / 2, yp + t, "y", 0.14, [(i, 1.0) for i in insts])
+        to_column(c, net, mp.sd[-1] + 0.16, yp + t, carries=[(i, 1.0) for i in insts], name=f"p_{net}")
     tap_strip(c, x0, y_ntap, mp.x1, y_ntap + 0.29, kind="n")
     c.rect("nwell", x0 - 0.5, yp - 0.85, mp.x1 + 0.5, y_ntap + 0.29 + 0.4)
     xg = x0 - 0.6
@@ -272,9 +283,15 @@ def draw():
         c.strap(f"vss_tap_{yt:.2f}", "m1", (col("VSS") + xa) / 2, yt, "y", 0.26, carries)
         supply_stack(c, "VSS", yt, f"vss_{yt:.2f}", carries)
 
-    # -- the channel's columns, over the whole height
+    # -- the channel's columns, over the whole height, each listed with all that it may carry
+    on_column = {"IREF": ["XMB0"], "nus": ["XMS0", "XMF", "XRCM"], "nvt": ["XRVT"], "ncm": ["XRCM"],
+                 "ncs": ["XMS1", "XMC1", "XMK"], "pb": ["XMN1"], "VCAS": ["XMP2"], "VBIN": ["XMP3"],
+                 "VBCORE": ["XMP4"], "VDD": ["XMP1", "XMP2", "XMP3", "XMP4", "XMK", "XMF"],
+                 "VSS": ["XMB0", "XMN1", "XMS1", "XMS0", "XRVT"]}
     for net in CH_NETS:
         vline(c, "m3", col(net), 0.0, y_top, CH_W)
+        if net in on_column:
+            c.strap(f"col_{net}", "m3", col(net), y_top / 2, "x", CH_W, [(i, 1.0) for i in on_column[net]])
 
     # -- resistors at the left: XRBN (IREF, VBN), XRCM (ncm, nus), XRVT (nvt, VSS)
     # (each at its own height, so that every terminal's m1 runs right under the others' bodies only;
