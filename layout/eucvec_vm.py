@@ -23,6 +23,13 @@ TRUNK_PITCH = 0.8                          # m3 trunks, 0.3 wide, with 0.5 um vi
 TRUNK_U = 17.0                             # the innermost trunk's distance from the centre line
 
 
+def units(prefix, counts):
+    """carries of a strap that serves counts {(axis, bit): n} of the DACs' units, each unit being
+    1 / 2^bit of its bit's instance (prefix XMU: the source, XMC the cascode, XMS the steering
+    switch, XMD the dump)"""
+    return [(f"{prefix}{axis}{bit}", n / 2 ** bit) for (axis, bit), n in sorted(counts.items()) if n]
+
+
 def row_axis(r):
     return "i" if r % 4 in (0, 3) else "q"
 
@@ -56,8 +63,9 @@ def unit_array(c, xa, ya):
     y_bar_lo, y_bar_hi = ya - BAR_GAP["n"] - 0.33, top + BAR_GAP["n"]
     y_tap_lo, y_tap_hi = y_bar_lo - 0.2 - 0.41, y_bar_hi + 0.33 + 0.2
     x_tap_l, x_tap_r = xa - 0.3 - 0.41, x_right + 0.3
-    gates = []
+    gates, per_island, per_line = [], [], {}
     for k in range(islands):
+        served = {}
         for j in range(rows):
             m = Mos(c, xa + k * PX, ya + j * PY, UNIT_W, UNIT_L, 2)
             y0 = ya + j * PY
@@ -71,9 +79,25 @@ def unit_array(c, xa, ya):
                 else:
                     t = {6: 0, 5: 1, 4: 2, 3: 3}.get(site[1], 4)
                     via1(c, d, y0 + TRACKS[t], m1=(0.26, 0.32), m2=(0.32, 0.26))
+                    served[site] = served.get(site, 0) + 1
+                    line = per_line.setdefault((r, site[1]), {})
+                    line[site] = line.get(site, 0) + 1
+                    if (k, j, side) == (4, 8, 0):    # every unit's drain is drawn alike: one listed
+                        c.cuts("unit drain via1 (each unit alike)", "via1", (d - 0.2, y0 + TRACKS[t] - 0.2, d + 0.2,
+                               y0 + TRACKS[t] + 0.2), 1, units("XMU", {site: 1}))
+            if (k, j) == (4, 8):                      # every unit's source contact alike: one listed
+                pair = {}
+                for sd_side in (sites[(j - 1, 2 * k - 1)], sites[(j - 1, 2 * k)]):
+                    pair[sd_side] = pair.get(sd_side, 0) + 1
+                c.cuts("unit source mcon (each island row alike)", "mcon", (m.sd[1] - 0.2, y0, m.sd[1] + 0.2, y0 + UNIT_W),
+                       4, units("XMU", pair))
         gates += m.gx
-        # the source strip of each island, VSS, runs through every row to both tap rows
+        # the source strip of each island, VSS, runs through every row to both tap rows; all its
+        # units' current may leave at its top end, where the VSS bar above the array takes it
         vline(c, "m1", m.sd[1], y_tap_lo, y_tap_hi + 0.41, 0.26)
+        c.strap(f"array island {k} source strip", "m1", m.sd[1], ya + (rows - 1) * PY - (PY - UNIT_W) / 2, "x", 0.26,
+                units("XMU", served))
+        per_island.append((m.sd[1], served))
     for g in gates:                                   # each column's gate, one poly line, on VBN
         c.rect("poly", g, y_bar_lo, g + UNIT_L, y_bar_hi + 0.33)
     vbn = []
@@ -109,12 +133,24 @@ def unit_array(c, xa, ya):
             xt = trunk[(axis, bit)]
             hline(c, "m2", min(xt, xa), max(xt, x_right), y0 + TRACKS[t], 0.14)
             via2(c, xt, y0 + TRACKS[t])
+    # the bit lines and their via2 on the trunk: the row that serves most units of each bit
+    for axis in "iq":
+        x_out = (x_tap_l - 0.3 + trunk[(axis, 0)]) / 2 if axis == "i" else (x_tap_r + 0.71 + trunk[(axis, 0)]) / 2
+        for bit in range(7):
+            r, line = max(((r, n) for (r, b), n in per_line.items() if b == bit and row_axis(r) == axis),
+                          key=lambda item: sum(item[1].values()))
+            y = ya + (r + 1) * PY + TRACKS[{6: 0, 5: 1, 4: 2, 3: 3}.get(bit, 4)]
+            c.strap(f"{axis} bit {bit} line, row {r}", "m2", x_out, y, "y", 0.14, units("XMU", line))
+            xt = trunk[(axis, bit)]
+            c.cuts(f"{axis} bit {bit} line's via2 on its trunk, row {r}", "via2", (xt - 0.2, y - 0.2, xt + 0.2, y + 0.2), 1,
+                   units("XMU", line))
     y_first = ya + PY - 0.3
     for (axis, bit), xt in trunk.items():
         vline(c, "m3", xt, y_first, y_tap_hi + 0.41, 0.3)
+        c.strap(f"{axis} bit {bit} trunk", "m3", xt, y_tap_hi + 0.2, "x", 0.3, [(f"XMU{axis}{bit}", 1.0)])
     return {"xc": xc, "trunk": trunk, "vbn": vbn, "top": y_tap_hi + 0.41, "bottom": y_tap_lo,
             "left": min(trunk.values()) - 0.25, "right": max(trunk.values()) + 0.25,
-            "vss_y": (y_tap_lo + 0.205, y_tap_hi + 0.205)}
+            "vss_y": (y_tap_lo + 0.205, y_tap_hi + 0.205), "islands": per_island, "tap_top": y_tap_hi}
 
 
 # ---- the DAC edge: cascodes and steering switches, one half a DAC ---------------------------------
@@ -131,7 +167,14 @@ ROW_PITCH = 5.6                            # switch island, cascode island, tap
 CAS_T = [0.14, 0.56, 0.98, 1.40, 1.82]     # m2 tracks over a cascode island (W = 2)
 SW_T = {"dac": 0.14, "ic": 0.5, "VDD": 0.86}    # m2 tracks over a switch island (W = 1), rows 1-3
 SW_T4 = {"dac": 0.14, "VDD": 0.5, "ic": 0.86}   # row 4: ic on top, reached by m2 from the cascodes
+# the dac and VDD lines that carry a row's units to the dac and VDD links (0.42 mA at ff_hot for
+# 32 units): (centre, width) over a switch island, wider than the tracks of their vias, toward the
+# gate bars' side (the vias' pads keep 0.14 um to the ic pads and to the gate links' pads)
+DAC_LINE = (0.08, 0.28)
+VDD_LINE = {"top": (0.93, 0.28), "middle": (0.495, 0.17)}
 U_DAC, U_VDD, U_VSS = 0.5, 41.8, 42.7      # the vertical links of dac and VDD, the VSS edge strip
+VSS_IN = 42.15                             # the VSS edge strip's inner edge (it runs out to EDGE): the
+                                           # DACs' 3.3 mA leave the array through it, half a side
 ION_Y, IOFF_Y = -0.365, 1.375              # gate link landings, from a switch island's lower edge
 SMALL = ((3, 8), (2, 4), (1, 2), (0, 1))   # row 4's outer regions: (bit, units)
 
@@ -207,6 +250,7 @@ def cascode_island(h, u0, yc, n, t_is, t_ic, flip=False):
 
 
 def dac_half(h, y0, y_trunk):
+    ax = h.side
     """the DAC edge of one axis from y0 (the lower edge of row 1's switch islands); the trunks
     come up from y_trunk (the array's top). Returns the rows' switch-island y, the row-4 outer
     regions, where each bit's gate lines run, and the top."""
@@ -223,10 +267,21 @@ def dac_half(h, y0, y_trunk):
         spans_in, m_in = switch_island(h, U_INNER, ys, [(inner, 16)], tracks)
         spans_out, m_out = switch_island(h, U_OUTER, ys, [(outer, 16)] if outer is not None else list(SMALL), tracks)
         # dac and VDD lines run across the half, over the spine; dac on to its link, VDD to its own
-        hline(h, "m2", U_DAC - 0.2, m_out.sd[-1] + 0.16, ys + tracks["dac"], 0.14)
-        hline(h, "m2", m_in.sd[2] - 0.16, U_VDD + 0.2, ys + tracks["VDD"], 0.14)
+        vdd_line = VDD_LINE["top" if outer is not None else "middle"]
+        hline(h, "m2", U_DAC - 0.2, m_out.sd[-1] + 0.16, ys + DAC_LINE[0], DAC_LINE[1])
+        hline(h, "m2", m_in.sd[2] - 0.16, U_VDD + 0.2, ys + vdd_line[0], vdd_line[1])
         via2(h, U_DAC, ys + tracks["dac"])
         via2(h, U_VDD, ys + tracks["VDD"])
+        row_units = {(ax, inner): 16, (ax, outer): 16} if outer is not None else dict(
+            [((ax, inner), 16)] + [((ax, bit), n) for bit, n in SMALL])
+        if outer == inner:
+            row_units = {(ax, inner): 32}
+        h.strap(f"{ax} row {j + 1} dac line", "m2", 0.8, ys + DAC_LINE[0], "y", DAC_LINE[1], units("XMS", row_units))
+        h.strap(f"{ax} row {j + 1} VDD line", "m2", 40.5, ys + vdd_line[0], "y", vdd_line[1], units("XMD", row_units))
+        h.cuts(f"{ax} row {j + 1} dac via2", "via2", (U_DAC - 0.2, ys + tracks["dac"] - 0.2, U_DAC + 0.2,
+               ys + tracks["dac"] + 0.2), 1, units("XMS", row_units))
+        h.cuts(f"{ax} row {j + 1} VDD via2", "via2", (U_VDD - 0.2, ys + tracks["VDD"] - 0.2, U_VDD + 0.2,
+               ys + tracks["VDD"] + 0.2), 1, units("XMD", row_units))
         cascodes = [(inner, cascode_island(h, U_INNER + SUB_W - cas_w(16), yc, 16,
                                            4 if outer is not None else 0, 0 if outer is not None else 1))]
         ic_label[inner] = (cascodes[0][1].drains[0], yc + CAS_T[0 if outer is not None else 1])
@@ -273,13 +328,33 @@ def dac_half(h, y0, y_trunk):
             via2(h, ut, yc + CAS_T[t_is])
             drains = mc.sd[1::2]
             span = spans_in[bit] if mc is cascodes[0][1] else spans_out[bit]
-            for u in (drains[len(drains) // 4], drains[(3 * len(drains)) // 4]):
+            # each island's 16 units: its source line to the trunk (the via2 there serves both
+            # islands of the row), its drains' ic line, and the ic links to the switch island
+            # below, each of which may carry all 16 where the bit's ic nodes are shared
+            inside = mc is cascodes[0][1]
+            side = "inner" if inside else "outer"
+            sixteen = units("XMC", {(ax, bit): 16})
+            h.strap(f"{ax} row {j + 1} {side} cascodes' source line", "m2", 16.75 if inside else 22.8,
+                    yc + CAS_T[t_is], "y", 0.14, sixteen)
+            h.strap(f"{ax} row {j + 1} {side} cascodes' ic line", "m2", (drains[0] + drains[1]) / 2, yc + CAS_T[t_ic],
+                    "y", 0.14, sixteen)
+            h.strap(f"{ax} row {j + 1} {side} switches' ic line", "m2", (span[2][0] + span[2][1]) / 2,
+                    ys + tracks["ic"], "y", 0.14, sixteen)
+            if inside:
+                both = units("XMC", {(ax, bit): 32 if outer == inner else 16})
+                h.cuts(f"{ax} row {j + 1} cascodes' source via2 on the trunk", "via2",
+                       (ut - 0.2, yc + CAS_T[t_is] - 0.2, ut + 0.2, yc + CAS_T[t_is] + 0.2), 1, both)
+            for n, u in enumerate((drains[len(drains) // 4], drains[(3 * len(drains)) // 4])):
                 if not any(abs(u - v) < 0.01 for v in span[2]):
                     raise ValueError(f"bit {bit}: the ic link at {u:.3f} misses the switch's ic strips")
                 via2(h, u, yc + CAS_T[t_ic])
                 via2(h, u, ys + tracks["ic"])
                 y_hi = ys + ROW_PITCH + SW_T["ic"] if j == 0 else yc + CAS_T[t_ic]
                 vline(h, "m3", u, ys + tracks["ic"], y_hi, 0.3)
+                h.strap(f"{ax} row {j + 1} {side} ic link {n}", "m3", u, ys + 1.5, "x", 0.3, sixteen)
+                for y, end in ((yc + CAS_T[t_ic], "cascode"), (ys + tracks["ic"], "switch")):
+                    h.cuts(f"{ax} row {j + 1} {side} ic link {n} via2, {end} end", "via2",
+                           (u - 0.2, y - 0.2, u + 0.2, y + 0.2), 1, sixteen)
         # VCAS: the bars' m1 joined across the row and dropped to the VCAS trunk
         first = min(mc.gx[0] for _, mc in cascodes)
         last = max(mc.gx[-1] for _, mc in cascodes)
@@ -292,6 +367,9 @@ def dac_half(h, y0, y_trunk):
     top = ys_rows[-1] + 2.0 + 3.0
     vline(h, "m3", U_DAC, y0, top, 0.3)
     vline(h, "m3", U_VDD, y0, top, 0.3)
+    every = {(ax, b): 2 ** b for b in range(7)}
+    h.strap(f"{ax} dac link above the DAC edge", "m3", U_DAC, top - 0.1, "x", 0.3, units("XMS", every))
+    h.strap(f"{ax} VDD link above the DAC edge", "m3", U_VDD, top - 0.1, "x", 0.3, units("XMD", every))
     vline(h, "m1", U_VSS, y_trunk - 0.5, top, 0.5)
     vline(h, "m3", u_vcas, ys_rows[0] + 4.0, top, 0.3)
     for b in range(7):
@@ -459,6 +537,14 @@ def route_half(h, ys):
         end = HOLD_U[name] + 0.9 if name in HOLD_U else m.x1
         h.rect("m2", u0, ys + ROUTE_T["tail"][0], end, ys + ROUTE_T["tail"][1])
         out["tails"][name] = m.sd[1::2]
+        # the route's whole current on its tail line; each inner strip's vias carry two of its 16
+        # fingers (every strip alike: one listed)
+        route = [(f"XMR{h.side}{name}", 1.0)]
+        h.strap(f"{h.side} route {name} tail line", "m2", m.gx[4] + 0.075, ys + sum(ROUTE_T["tail"]) / 2, "y",
+                ROUTE_T["tail"][1] - ROUTE_T["tail"][0], route)
+        h.cuts(f"{h.side} route {name} tail strip via1 (each strip alike)", "via1",
+               (m.sd[1] - 0.2, ys + ROUTE_T["tail"][0], m.sd[1] + 0.2, ys + ROUTE_T["tail"][1]), 3,
+               [(f"XMR{h.side}{name}", 2 / 16)])
         if name in HOLD_U:
             uh = HOLD_U[name]
             hp = Mos(h, uh, ys, 1.0, 0.15, 1, kind="p", bars={"bottom": [[0]]})
@@ -475,6 +561,8 @@ def route_half(h, ys):
                 stack(h, u, out["vddc_y"], 4)
     # one dac line over the half's three routes and its holds
     h.rect("m2", ROUTE_U["n"], ys + ROUTE_T["dac"][0], ROUTE_U["t"] + 7.93, ys + ROUTE_T["dac"][1])
+    h.strap(f"{h.side} routes' dac line", "m2", HOLD_U["n"] + 0.5, ys + sum(ROUTE_T["dac"]) / 2, "y",
+            ROUTE_T["dac"][1] - ROUTE_T["dac"][0], [(f"XMR{h.side}{r}", 1.0) for r in "pnt"])
     return out
 
 
@@ -527,7 +615,7 @@ def pair_half(h, ys, bus_y):
             key = "VSS" if g in ([0], [17]) else (axis + ("A" if g[0] in A_GATES else "B"))
             vline(h, "m1", uc, bus_y["end"], y_bar, 0.26)
             via1(h, uc, bus_y[key], m1=(0.26, 0.32), m2=(0.32, 0.26))
-        out[name] = {"tails": [m.sd[k] for k in range(1, 18, 2)], "x0": m.x0, "x1": m.x1,
+        out[name] = {"tails": [m.sd[k] for k in range(1, 18, 2)], "x0": m.x0, "x1": m.x1, "sd": m.sd,
                      "OUTP": [m.sd[k] for k in role if role[k] == "OUTP"],
                      "OUTN": [m.sd[k] for k in role if role[k] == "OUTN"]}
     return out
@@ -573,14 +661,24 @@ def upper(c, xc, y_r, e_links):
         tap_strip(h, 0.9, ys_r - 2.2, ROUTE_U["t"] + 7.93, ys_r - 1.91)
         hline(h, "m1", 0.0, EDGE - 0.3, ys_r - 2.055, 0.26)
         # routes to their tail lines (and the test routes to ITEST), m3 from a tail strip
+        # (the route's whole current: six via2 cuts on the route's tail line, four on the tail line)
         for route in "npt":
             name = "ITEST" if route == "t" else tail_line_name(axis, route)
             u = r["tails"][route][2 if route == "p" else 3]
-            via_array(h, "via2", u, ys_r + 1.0, 1, 2)
+            via_array(h, "via2", u, ys_r + 1.0, 2, 3)
             vline(h, "m3", u, ys_r + 1.0, y_tl[name], 0.6)
-            via_array(h, "via2", u, y_tl[name], 1, 2)
-        # the dac link from the DAC edge lands on the routes' dac line
-        via_array(h, "via2", U_DAC, ys_r + 4.0, 1, 2)
+            via_array(h, "via2", u, y_tl[name], 2, 2)
+            carries = [(f"XMR{axis}{route}", 1.0)]
+            h.strap(f"{axis} route {route} strap", "m3", u, ys_r + 5.5, "x", 0.6, carries)
+            h.cuts(f"{axis} route {route} strap's via2 on the route", "via2", (u - 0.4, ys_r + 0.4, u + 0.4, ys_r + 1.6), 6, carries)
+            h.cuts(f"{axis} route {route} strap's via2 on its tail line", "via2",
+                   (u - 0.4, y_tl[name] - 0.4, u + 0.4, y_tl[name] + 0.4), 4, carries)
+            if route != "t":
+                h.strap(f"tail line {name} beside its route's strap", "m2", u + 1.0, y_tl[name], "y", 0.7, carries)
+        # the dac link from the DAC edge lands on the routes' dac line: six cuts beside the centre line
+        via_array(h, "via2", U_DAC + 0.2, ys_r + 4.0, 2, 3)
+        h.cuts(f"{axis} dac link's via2 on the routes", "via2", (U_DAC - 0.2, ys_r + 3.4, U_DAC + 0.6, ys_r + 4.6), 6,
+               [(f"XMR{axis}{r}", 1.0) for r in "pnt"])
         ports.setdefault("VDDC", []).append(r["vddc_y"])
     # VDDC to the holds: one m4 line across
     hline(c, "m4", xc - EDGE + 0.3, xc + EDGE - 0.3, ys_r + ROUTE_W + 0.5, 0.5)
@@ -591,6 +689,7 @@ def upper(c, xc, y_r, e_links):
         x0 = xc - EDGE if name == "ITEST" else xc - reach[name]
         hline(c, "m2", x0, xc + reach[name], y, 0.7)
     ports["ITEST"] = (xc - EDGE + 0.3, y_tl["ITEST"])
+    c.strap("ITEST line at its port", "m2", xc - EDGE + 2.0, y_tl["ITEST"], "y", 0.7, [("XMRit", 1.0), ("XMRqt", 1.0)])
     # input lines: VSS shields between the I and Q lines and outside them; the RF inputs enter at
     # the left edge, all four the same length and layer
     for name, y in y_bus.items():
@@ -621,11 +720,18 @@ def upper(c, xc, y_r, e_links):
     for axis, h in halves.items():
         for name, isl in islands[axis].items():
             line = tail_line_name(name[0], name[1])
+            route = f"XMR{name[0]}{name[1]}"    # the pair's tail current: half of it an island
             for k in (4, 6):                     # clear of the output straps and the routes' links
                 u = isl["tails"][k]
                 via_array(h, "via2", u, ys_p + PAIR_T["tail"], 1, 1)
                 vline(h, "m3", u, y_tl[line], ys_p + PAIR_T["tail"], 0.4)
                 via_array(h, "via2", u, y_tl[line], 1, 2)
+                h.cuts(f"{axis} island {name} tail strap {k} via2 on the island", "via2",
+                       (u - 0.2, ys_p + PAIR_T["tail"] - 0.2, u + 0.2, ys_p + PAIR_T["tail"] + 0.2), 1, [(route, 0.25)])
+                h.strap(f"{axis} island {name} tail strap {k}", "m3", u, ys_p - 1.0, "x", 0.4, [(route, 0.25)])
+            # the island's tail line left of its first strap carries seven of its 16 gates
+            h.strap(f"{axis} island {name} tail line", "m2", isl["sd"][8], ys_p + PAIR_T["tail"], "y", 0.3,
+                    [(route, 7 / 32)])
     # loads: two res_high_po strips with a dummy strip each side, under one rpm
     y_res = ys_p + PAIR_W + 1.4
     strips = {"dl": -6.9, "RLP": -3.25, "RLN": 0.4, "dr": 4.05}
@@ -642,10 +748,23 @@ def upper(c, xc, y_r, e_links):
         t = terms["RLP" if name == "OUTP" else "RLN"][0]
         if not t[0] + 0.3 < x < t[2] - 0.3:
             raise ValueError(f"the {name} strap at {x:.3f} misses its load")
-        via_array(c, "via2", x, ys_p + PAIR_T[name], 1, 1)
+        via_array(c, "via2", x, ys_p + PAIR_T[name], 3, 1)
         vline(c, "m3", x, ys_p + PAIR_T[name], (t[1] + t[3]) / 2, 0.6)
         via_array(c, "via1", x, (t[1] + t[3]) / 2, 2, 3)
         via_array(c, "via2", x, (t[1] + t[3]) / 2, 2, 2)
+        # the load's current: down the strap, then both ways along the output line to the drains
+        # of the conducting pairs; the strap stands on its island's innermost output strip, so on
+        # either side the line serves one half of the core: half of each of the four devices
+        load = [("XRLP" if name == "OUTP" else "XRLN", 1.0)]
+        y_t = (t[1] + t[3]) / 2
+        c.strap(f"{name} strap", "m3", x, ys_p + PAIR_W + 0.8, "x", 0.6, load)
+        c.cuts(f"{name} strap's via2 on the output line", "via2", (x - 0.6, ys_p + PAIR_T[name] - 0.2, x + 0.6,
+               ys_p + PAIR_T[name] + 0.2), 3, load)
+        c.cuts(f"{name} strap's via1 on the load", "via1", (x - 0.5, y_t - 0.6, x + 0.5, y_t + 0.6), 6, load)
+        c.cuts(f"{name} strap's via2 on the load", "via2", (x - 0.5, y_t - 0.5, x + 0.5, y_t + 0.5), 4, load)
+        drains = {"OUTP": ["XMIP2", "XMIN1", "XMQP2", "XMQN1"], "OUTN": ["XMIP1", "XMIN2", "XMQP1", "XMQN2"]}[name]
+        c.strap(f"{name} line beside its strap", "m2", x + 0.8, ys_p + PAIR_T[name], "y", 0.3,
+                [(d, 0.5) for d in drains])
     # VDDC: the loads' upper terminals up to the rail; the dummies' terminals to VSS
     y_vddc = y_top - 1.0
     for name in ("RLP", "RLN"):
@@ -655,6 +774,13 @@ def upper(c, xc, y_r, e_links):
         via_array(c, "via2", xm, y_vddc, 5, 2)
         for i in range(4):
             via3(c, xm - 0.9 + 0.6 * i, y_vddc)
+        load = [("X" + name, 1.0)]
+        c.cuts(f"{name} upper terminal's mcon", "mcon", t, 40, load)
+        c.cuts(f"{name} via1 to VDDC", "via1", (xm - 1.2, y_vddc - 0.6, xm + 1.2, y_vddc + 0.6), 18, load)
+        c.cuts(f"{name} via2 to VDDC", "via2", (xm - 1.2, y_vddc - 0.5, xm + 1.2, y_vddc + 0.5), 10, load)
+        c.cuts(f"{name} via3 to VDDC", "via3", (xm - 1.2, y_vddc - 0.2, xm + 1.2, y_vddc + 0.2), 4, load)
+        c.strap(f"VDDC rail beside its port, toward {name}", "m4", xc + (-0.3 if name == "RLP" else 0.3), y_vddc,
+                "y", 1.6, load)
     hline(c, "m4", xc - EDGE + 0.3, xc + EDGE - 0.3, y_vddc, 1.6)
     for x in (xc - EDGE + 0.55, xc + EDGE - 0.55):      # VDDC down both edges to the holds' line
         vline(c, "m4", x, ys_r + ROUTE_W + 0.5, y_vddc, 0.5)
@@ -692,8 +818,21 @@ def draw():
         for route in "npt":                                   # enable links up to the routes
             vline(h, "m3", e_links[(side, route)], lg["y_link"], y_r - 0.3, 0.3)
         vline(h, "m3", U_DAC, d["top"] - 0.5, up["ys_r"] + 4.0, 0.3)      # dac link to the routes
-        vline(h, "m1", U_VSS, d["top"] - 0.5, up["y_ptap"], 0.5)         # VSS edge strip, whole height
-        hline(h, "m1", 11.0, U_VSS + 0.25, a["vss_y"][1], 0.26)          # to the array's tap row
+        # VSS: a bar over the array's upper tap row takes every island's source strip out to the
+        # edge strip, which runs the whole height to the VSS pins at the pair row's tap; on each
+        # side at most the units of the islands on that side and the centre one
+        y_bar = a["tap_top"] + 0.075
+        h.rect("m1", 0.0, y_bar, EDGE, y_bar + 0.925)
+        h.rect("m1", VSS_IN, y_bar, EDGE, up["y_ptap"] + 0.13)
+        side_units = {}
+        for x, served in a["islands"]:
+            if (x - xc) * h.s >= -0.5:
+                for site, n in served.items():
+                    side_units[site] = side_units.get(site, 0) + n
+        h.strap(f"{side} VSS bar over the array", "m1", 12.0, y_bar + 0.4625, "y", 0.925, units("XMU", side_units))
+        h.strap(f"{side} VSS edge strip", "m1", (VSS_IN + EDGE) / 2, a["top"] + 0.8, "x", EDGE - VSS_IN,
+                units("XMU", side_units))
+        h.label("m1", "VSS", (VSS_IN + EDGE) / 2, up["y_ptap"])
         via3(h, TRUNK_U + 7 * TRUNK_PITCH, d["top"] - 0.3)                # VCAS trunk to the m4 join
     hline(c, "m4", xc - TRUNK_U - 7 * TRUNK_PITCH - 0.25, xc + TRUNK_U + 7 * TRUNK_PITCH + 0.25,
           dacs["i"]["top"] - 0.3, 0.5)

@@ -85,7 +85,7 @@ class Half:
     left of the line (x = xc - u), any other side is its mirror image (x = xc + u)."""
 
     def __init__(self, c, xc, side):
-        self.c, self.xc, self.s = c, xc, (-1 if side == "i" else 1)
+        self.c, self.xc, self.side, self.s = c, xc, side, (-1 if side == "i" else 1)
 
     def x(self, u):
         return self.xc + self.s * u

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from meas import MeasureError
+from meas import MeasureError, ngspice
 from model import bench, fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,11 +160,11 @@ def test_tau_is_solved_from_two_trials():
 def test_the_deck_swaps_only_the_top(tmp_path):
     template = tmp_path / "t.sp"
     template.write_text("title\n* note\n.include $ROOT/spice/eucvec.spice\nvs a 0 1\n.end\n")
-    text = bench.deck(template, [".include model.spice"], ROOT)
+    text = ngspice.deck(template, [".include model.spice"], ROOT)
     assert text.split("\n")[:4] == ["title", ".include model.spice", "* note", "vs a 0 1"]
     template.write_text("title\nvs a 0 1\n.end\n")
     with pytest.raises(MeasureError):
-        bench.deck(template, [".include model.spice"], ROOT)
+        ngspice.deck(template, [".include model.spice"], ROOT)
 
 
 def test_the_verilog_a_model_follows_the_fit_equations(tmp_path):
@@ -174,7 +174,7 @@ def test_the_verilog_a_model_follows_the_fit_equations(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on this machine"
     (tmp_path / "eucvec_model.spice").write_text(bench.card(KNOWN, 0.3e-9, "test"))
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
-    bench.run(tmp_path, "states", bench.deck(ROOT / "model/decks/states.sp",
+    ngspice.run(tmp_path, "states", ngspice.deck(ROOT / "model/decks/states.sp",
                                              bench.model_top(env, ROOT, tmp_path / "eucvec_model.spice"), ROOT))
     phases, gains = bench.states(tmp_path)
     vectors = [line.split(",") for line in (ROOT / "benches/eucvec_vectors.csv").read_text().split("\n")
@@ -190,9 +190,9 @@ def test_the_verilog_a_model_follows_the_fit_equations(tmp_path):
 def test_an_included_project_file_gets_the_root(tmp_path):
     """ngspice reads $ROOT in an included file as it stands: the bench inlines such files."""
     inner = ROOT / "benches" / "eucvec_dec_cosim.inc"
-    text = bench.inline(".include $ROOT/benches/eucvec_dec_cosim.inc", ROOT)
+    text = ngspice.inline(".include $ROOT/benches/eucvec_dec_cosim.inc", ROOT)
     assert "$ROOT" not in text and str(ROOT / "build/dec.vvp") in text
     assert len(text.split("\n")) == len(inner.read_text().split("\n"))
-    assert bench.inline(".include /elsewhere/x.lib", ROOT) == ".include /elsewhere/x.lib"
+    assert ngspice.inline(".include /elsewhere/x.lib", ROOT) == ".include /elsewhere/x.lib"
     with pytest.raises(MeasureError):
-        bench.inline(f".include {ROOT}/benches/absent.inc", ROOT)
+        ngspice.inline(f".include {ROOT}/benches/absent.inc", ROOT)
