@@ -1,4 +1,4 @@
-eucvec cross: words 0,15,16,31,32,47,48,63,0, the decoder in d_cosim
+eucvec cross: words 0,1,15,16,31,32,33,47,48,63,0, the decoder in d_cosim
 * output, input and supply power into cross.txt, for meas.demod
 .include $ROOT/spice/eucvec.spice
 .include $ROOT/benches/eucvec_bench.inc
@@ -11,8 +11,8 @@ Xdec clk rstn ph5 ph4 ph3 ph2 ph1 ph0 tm tsel ci6 ci5 ci4 ci3 ci2 ci1 ci0
 vs rfsrc 0 dc 0 sin(0 20m 1e9)
 .save v(outp) v(outn) v(rfin) v(vdd) v(vddc) i(vdd) i(vddc)
 .control
-* the last word ends at 207 ns
-tran 20p 207n 0 20p
+* the last word ends at 247 ns
+tran 20p 247n 0 20p
 linearize v(outp) v(outn) v(rfin) v(vdd) v(vddc) i(vdd) i(vddc)
 let vout = v(outp)-v(outn)
 let vin = v(rfin)

@@ -22,7 +22,10 @@ import math
 from . import MeasureError, emit, main_guard, read_table
 from .phase import STEP_DEG, wrap
 
-SEQUENCES = {"sweep": list(range(64)) + [0], "cross": [0, 15, 16, 31, 32, 47, 48, 63, 0]}
+# the benches' word sequences (scripts/words.py writes their stimulus): every word in order, and
+# the crossings: each quadrant's edges, and the turn-ons of an axis from code 0 at its least code
+# (0 to 1, 32 to 33), where the axis's route comes on (design review C1, E5)
+SEQUENCES = {"sweep": list(range(64)) + [0], "cross": [0, 1, 15, 16, 31, 32, 33, 47, 48, 63, 0]}
 AMPLITUDE_DB = 3.0
 
 

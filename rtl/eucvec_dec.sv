@@ -3,17 +3,18 @@
 // The phase word PH = k = 16q + m (quadrant q, m = 0..15) asks for an output phase of
 // k x 5.625 deg. The decoder gives the I and Q DACs their codes CI and CQ from the generated table
 // T[0..16] (rtl/eucvec_table.svh, written by scripts/table.py), and each axis one tail route of
-// three (P, N, or T to the ITEST pin), one-hot:
+// three (P, N, or T to the ITEST pin), at most one on:
 //   q=0: CI = T[m]    on EIP, CQ = T[16-m] on EQP     (I +, Q +)
 //   q=1: CI = T[16-m] on EIN, CQ = T[m]    on EQP     (I -, Q +)
 //   q=2: CI = T[m]    on EIN, CQ = T[16-m] on EQN     (I -, Q -)
 //   q=3: CI = T[16-m] on EIP, CQ = T[m]    on EQN     (I +, Q -)
-// In test mode (TM = 1) the axis that TSEL selects (0: I, 1: Q) has its T route alone on; the
-// other axis routes normally, and the codes do not change. Every output is a flip-flop loaded on
-// the rising CLK edge that samples PH, TM and TSEL, and holds while the clock is stopped. RSTN low
-// resets the outputs at once to state 0 (CI = 127 on EIP, CQ = 0 on EQP); its release passes
-// through a two-flop synchroniser, so the first word loads on the third rising edge after RSTN
-// rises.
+// An axis at code 0 (T[16]) in normal mode has no route on: the core then holds its tail at VDDC,
+// so its pair stays cut off rather than float on a route with no current. In test mode (TM = 1)
+// the axis that TSEL selects (0: I, 1: Q) has its T route alone on, at every code; the other axis
+// routes normally, and the codes do not change. Every output is a flip-flop loaded on the rising
+// CLK edge that samples PH, TM and TSEL, and holds while the clock is stopped. RSTN low resets the
+// outputs at once to state 0 (CI = 127 on EIP, CQ = 0 with no Q route); its release passes through
+// a two-flop synchroniser, so the first word loads on the third rising edge after RSTN rises.
 
 `timescale 1ns / 1ps
 
@@ -63,6 +64,8 @@ module eucvec_dec (
   wire       test_q = TM & TSEL;             // test mode on the Q DAC
   wire [6:0] ci_d   = eucvec_t(swap ? j_cmp : j_dir);
   wire [6:0] cq_d   = eucvec_t(swap ? j_dir : j_cmp);
+  wire       i_on   = |ci_d;                 // an axis at code 0 routes nowhere in normal mode
+  wire       q_on   = |cq_d;
 
   // Output register: one stage, reset by the synchronised reset.
   logic [6:0] ci_q, cq_q;
@@ -71,12 +74,12 @@ module eucvec_dec (
     if (!rstn_sync) begin
       ci_q    <= CI_RST;
       cq_q    <= CQ_RST;
-      route_q <= 6'b100_100;
+      route_q <= 6'b100_000;
     end else begin
       ci_q    <= ci_d;
       cq_q    <= cq_d;
-      route_q <= {~test_i & ~i_neg, ~test_i & i_neg, test_i,
-                  ~test_q & ~q_neg, ~test_q & q_neg, test_q};
+      route_q <= {~test_i & i_on & ~i_neg, ~test_i & i_on & i_neg, test_i,
+                  ~test_q & q_on & ~q_neg, ~test_q & q_on & q_neg, test_q};
     end
   end
 

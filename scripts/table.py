@@ -59,8 +59,9 @@ def state(k, t, tm=0, tsel=0):
     ci, cq = (t[m], t[16 - m]) if q in (0, 2) else (t[16 - m], t[m])
     i_pos = q in (0, 3)   # I on its + pair in quadrants 0 and 3
     q_pos = q in (0, 1)   # Q on its + pair in quadrants 0 and 1
-    eip, ein, eit = int(i_pos), int(not i_pos), 0
-    eqp, eqn, eqt = int(q_pos), int(not q_pos), 0
+    i_on, q_on = ci != 0, cq != 0   # an axis at code 0 routes nowhere in normal mode (its tail held)
+    eip, ein, eit = int(i_on and i_pos), int(i_on and not i_pos), 0
+    eqp, eqn, eqt = int(q_on and q_pos), int(q_on and not q_pos), 0
     if tm and tsel == 0:
         eip, ein, eit = 0, 0, 1
     if tm and tsel == 1:

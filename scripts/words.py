@@ -15,7 +15,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SEQUENCES = {"sweep": list(range(64)) + [0], "cross": [0, 15, 16, 31, 32, 47, 48, 63, 0]}
+sys.path.insert(0, str(ROOT))
+from meas.demod import SEQUENCES  # noqa: E402  (the sequences that the benches demodulate)
 T0_NS, WORD_NS, EDGE_NS = 27.0, 20.0, 0.1
 
 

@@ -65,8 +65,8 @@ module eucvec_dec_reset_tb;
   task automatic check_state0(input int c, input string when);
     check(c, 0, 1'b0, 1'b0, $sformatf("%s, state 0", when));
     nchecks++;
-    if (outs(c) !== {7'd127, 7'd0, 6'b100_100})
-      fail(c, $sformatf("%s: state 0 is CI 127, CQ 0 on P routes: %s", when, show(outs(c))));
+    if (outs(c) !== {7'd127, 7'd0, 6'b100_000})
+      fail(c, $sformatf("%s: state 0 is CI 127 on EIP, CQ 0 with no Q route: %s", when, show(outs(c))));
   endtask
 
   task automatic set_word(input int c, input int k, input bit t_m, input bit t_sel);

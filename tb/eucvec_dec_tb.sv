@@ -2,10 +2,11 @@
 // vector sum (tb/eucvec_vsum_model.svh; its gm law from the file given as +law=FILE).
 //
 // It checks, at 100 MHz with the word changed at the falling edge:
-//   - every word k = 0..63, in order and again scattered: no X or Z, routes one-hot on each axis
-//     and as the quadrant asks, and the weight phase within half a step of k x 5.625 deg;
-//   - test mode on either axis for every word: that axis's T route alone on, the other axis on
-//     its normal route, both codes as in normal mode;
+//   - every word k = 0..63, in order and again scattered: no X or Z, at most one route on each
+//     axis, as the quadrant asks, and none on an axis at code 0, and the weight phase within half a
+//     step of k x 5.625 deg;
+//   - test mode on either axis for every word: that axis's T route alone on, at every code, the
+//     other axis on its normal route, both codes as in normal mode;
 //   - the clock stopped between words (low, and once high): the outputs hold while the inputs
 //     move, and load the word on the edge that samples it; throughout, no output moves except at
 //     a rising CLK edge;

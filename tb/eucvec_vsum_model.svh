@@ -102,24 +102,24 @@ function automatic string show(input outv_t v);
                    v[2], v[1], v[0]);
 endfunction
 
-// The check of one word's outputs v for word k, test bits tm and tsel: no X or Z; each axis's
-// routes one-hot; the T route on the axis that test mode selects and on no other; every other
-// axis on the route its quadrant asks for (I on P in q = 0, 3, Q on P in q = 0, 1), code 0 or
-// not; in normal mode, the weight phase within half a step of k x 5.625 deg. Returns "" when the
-// outputs pass, else what failed.
+// The check of one word's outputs v for word k, test bits tm and tsel: no X or Z; at most one
+// route on an axis; the T route on the axis that test mode selects, at every code, and on no
+// other; every other axis on the route its quadrant asks for (I on P in q = 0, 3, Q on P in
+// q = 0, 1), or on none where its code is 0 (design review C1); in normal mode, the weight phase
+// within half a step of k x 5.625 deg. Returns "" when the outputs pass, else what failed.
 function automatic string word_fault(input outv_t v, input int k, input bit tm, input bit tsel);
   int  q;
   bit  test_i, test_q;
   logic [2:0] want_i, want_q;
   real e;
   if ($isunknown(v)) return "an output is X or Z";
-  if ($countones(v[5:3]) != 1) return "I routes not one-hot";
-  if ($countones(v[2:0]) != 1) return "Q routes not one-hot";
+  if ($countones(v[5:3]) > 1) return "more than one I route on";
+  if ($countones(v[2:0]) > 1) return "more than one Q route on";
   q = k / 16;
   test_i = tm && !tsel;
   test_q = tm && tsel;
-  want_i = test_i ? 3'b001 : (q == 0 || q == 3) ? 3'b100 : 3'b010;
-  want_q = test_q ? 3'b001 : (q == 0 || q == 1) ? 3'b100 : 3'b010;
+  want_i = test_i ? 3'b001 : (v[19:13] == 7'd0) ? 3'b000 : (q == 0 || q == 3) ? 3'b100 : 3'b010;
+  want_q = test_q ? 3'b001 : (v[12:6] == 7'd0) ? 3'b000 : (q == 0 || q == 1) ? 3'b100 : 3'b010;
   if (v[5:3] !== want_i) return $sformatf("I routes %b, want %b", v[5:3], want_i);
   if (v[2:0] !== want_q) return $sformatf("Q routes %b, want %b", v[2:0], want_q);
   if (!tm) begin

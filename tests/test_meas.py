@@ -107,7 +107,7 @@ def test_steps_ok_counts_good_steps_and_catches_reversal():
     words = demod.SEQUENCES["cross"]
     good = transient(words, lambda w: w * 5.625 + 3.0)
     phases, amps = demod.analyse(good, words, 2e-9, 20e-9, 8e-9, 1e9)
-    assert demod.steps_ok(words, phases, amps) == 8
+    assert demod.steps_ok(words, phases, amps) == len(words) - 1 == 10
     backwards = transient(words, lambda w: -w * 5.625)
     phases, amps = demod.analyse(backwards, words, 2e-9, 20e-9, 8e-9, 1e9)
     assert demod.steps_ok(words, phases, amps) < 8

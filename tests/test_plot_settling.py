@@ -8,13 +8,13 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import plot_settling  # noqa: E402
-from meas import MeasureError  # noqa: E402
+from meas import MeasureError, demod  # noqa: E402
 from model.bench import CROSS  # noqa: E402
 
 
 def cross_file(path, tau, dt=20e-12):
     """Output = input turned by the word's phase, each step reached through exp(-t/tau) after the edge."""
-    words = [0, 15, 16, 31, 32, 47, 48, 63, 0]
+    words = demod.SEQUENCES["cross"]
     t0, word, load = CROSS["t0_ns"] * 1e-9, CROSS["word_ns"] * 1e-9, CROSS["load_ns"] * 1e-9
     lines = ["time vout vin psup"]
     n = int((t0 + len(words) * word) / dt) + 1
@@ -32,11 +32,13 @@ def cross_file(path, tau, dt=20e-12):
 
 def test_a_known_settling(tmp_path):
     steps = plot_settling.trajectories(cross_file(tmp_path / "cross.txt", 0.5e-9))
-    assert len(steps) == 8
-    ts, errors = steps[0]                        # 0 -> 15: 84.4 deg to go
+    assert len(steps) == len(demod.SEQUENCES["cross"]) - 1
+    words = demod.SEQUENCES["cross"]
+    assert words[1:3] == [1, 15]
+    ts, errors = steps[1]                        # 1 -> 15: 78.75 deg to go
     # one cycle's window ends at t: its phase averages the exponential over the cycle before t
     at3 = next(e for t, e in zip(ts, errors) if abs(t - 3e-9) < 1e-12)
-    assert 84.375 * math.exp(-3.0 / 0.5) * 0.5 < at3 < 84.375 * math.exp(-2.0 / 0.5)
+    assert 78.75 * math.exp(-3.0 / 0.5) * 0.5 < at3 < 78.75 * math.exp(-2.0 / 0.5)
     assert errors[-1] < 0.01
 
 

@@ -8,21 +8,26 @@ import table
 
 def test_state_map_quadrants_and_routes():
     t = table.square_law()
-    assert table.state(0, t) == (127, 0, 1, 0, 0, 1, 0, 0)           # 0 deg: I full on +, Q zero on +
-    assert table.state(16, t) == (0, 127, 0, 1, 0, 1, 0, 0)          # 90 deg: I zero on -, Q full on +
-    assert table.state(32, t) == (127, 0, 0, 1, 0, 0, 1, 0)          # 180 deg: I full on -, Q on -
-    assert table.state(48, t) == (0, 127, 1, 0, 0, 0, 1, 0)          # 270 deg: I on +, Q full on -
+    # an axis at code 0 routes nowhere in normal mode (design review C1, E5)
+    assert table.state(0, t) == (127, 0, 1, 0, 0, 0, 0, 0)           # 0 deg: I full on +, Q at 0 off
+    assert table.state(16, t) == (0, 127, 0, 0, 0, 1, 0, 0)          # 90 deg: I at 0 off, Q full on +
+    assert table.state(32, t) == (127, 0, 0, 1, 0, 0, 0, 0)          # 180 deg: I full on -, Q off
+    assert table.state(48, t) == (0, 127, 0, 0, 0, 0, 1, 0)          # 270 deg: I off, Q full on -
+    assert table.state(1, t)[2:] == (1, 0, 0, 1, 0, 0)               # Q turns on at its least code
+    assert table.state(33, t)[2:] == (0, 1, 0, 0, 1, 0)
     assert table.state(5, t)[:2] == (t[5], t[11])
     assert table.state(21, t)[:2] == (t[11], t[5])
 
 
-def test_routes_one_hot_in_every_mode():
+def test_routes_at_most_one_and_none_at_code_0_in_normal_mode():
     t = table.square_law()
     for k in range(64):
         for tm, tsel in table.MODES:
             ci, cq, *routes = table.state(k, t, tm, tsel)
-            assert sum(routes[:3]) == 1 and sum(routes[3:]) == 1
-            assert routes[2] == int(tm and tsel == 0) and routes[5] == int(tm and tsel == 1)
+            for axis, code, r in ((0, ci, routes[:3]), (1, cq, routes[3:])):
+                tested = tm and tsel == axis
+                assert r[2] == int(tested)                               # T on the tested axis alone
+                assert sum(r) == (1 if tested or code else 0), (k, tm, tsel, axis)
 
 
 def test_weights_follow_the_phase():
