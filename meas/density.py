@@ -11,7 +11,8 @@ rows, of the sum of share x |I| of its instances. An
 extracted leaf's devices are renumbered and their fingers merged, so each schematic instance is
 found by what it is, not by name: the extracted devices of the same model, width and length on
 the same gate, bulk and pair of source and drain nets (a resistor: the same width on the same two
-nets), whose total widths (w x m, as the fingers may be drawn narrower) add up to the schematic's. Its limit is the kit's DC average at Tj 90 C (the
+nets), whose total widths (w x m, as the fingers may be drawn narrower) add up to the schematic's; a net
+that the extraction left unnamed is found by the devices on it. Its limit is the kit's DC average at Tj 90 C (the
 technology LEF of sky130_fd_sc_hd): met1 and met2 2.8 mA per um of width, met3 and met4 6.8;
 mcon 0.36 mA, via1 0.29, via2 and via3 0.48 a cut. li1 and licon have no figure there and are not
 listed. A listed strap that the layout lacks (no metal at its point, or narrower than listed, or
@@ -98,9 +99,10 @@ def strap_current(strap, rows, path, devices=None):
 
 
 def subckt_devices(text, cell):
-    """{instance: (key, size)} of the kit's MOSFETs and poly resistors inside .subckt cell: a
-    MOSFET's key is its model and length, gate and bulk, and the unordered pair of source and drain,
-    its size the total width w x m; a resistor's key is its family, width and two nets, its size 1."""
+    """{instance: (kind, pins, size)} of the kit's MOSFETs and poly resistors inside .subckt cell,
+    nets in lower case (ngspice's): a MOSFET's kind is its model and length, its pins its gate,
+    its bulk and the unordered pair of source and drain, its size the total width w x m; a
+    resistor's kind is its family and width, its pins its two nets, its size 1."""
     cards, inside, seen = [], False, False
     for line in text.split("\n"):
         words = line.split()
@@ -125,32 +127,78 @@ def subckt_devices(text, cell):
         models = [i for i, w in enumerate(words) if w.startswith("sky130_fd_pr__")]
         if not models:
             continue
-        model, nets = words[models[0]], words[1:models[0]]
+        model, nets = words[models[0]], [n.lower() for n in words[1:models[0]]]
         params = dict(w.split("=", 1) for w in words[models[0] + 1:] if "=" in w)
         try:
             if "fet" in model and len(nets) == 4:
                 d, g, s, b = nets
-                key = (model, round(float(params["l"]), 3), g, b, frozenset((d, s)))
-                out[words[0]] = (key, float(params["w"]) * float(params.get("m", 1)))
+                kind = (model, round(float(params["l"]), 3))
+                out[words[0]] = (kind, ((g,), (b,), tuple(sorted((d, s)))), float(params["w"]) * float(params.get("m", 1)))
             elif "res_" in model and len(nets) == 3:
                 family, _, width = model.partition("_po")
                 w = float(params["w"]) if "w" in params else float(width.strip("_").replace("p", "."))
-                out[words[0]] = (("res", family, round(w, 3), frozenset(nets[:2])), 1.0)
+                out[words[0]] = (("res", family, round(w, 3)), (tuple(sorted(nets[:2])),), 1.0)
         except (KeyError, ValueError):
             raise MeasureError(f"{cell}: a device card without a readable size: {card!r}") from None
     return out
 
 
+def pin_match(want, have, known, taken):
+    """The new net bindings (schematic net -> netlist net) under which a device's pins want match
+    the pins have, given the bindings known and the netlist nets already taken; None if none."""
+    new = {}
+
+    def bind(a, b):
+        if a in known:
+            return known[a] == b
+        if a in new:
+            return new[a] == b
+        if b in taken or b in new.values():
+            return False
+        new[a] = b
+        return True
+
+    for group_w, group_h in zip(want, have):
+        if len(group_w) != len(group_h):
+            return None
+        for order in ([group_h] if len(group_h) == 1 else [group_h, group_h[::-1]]):
+            saved = dict(new)
+            if all(bind(a, b) for a, b in zip(group_w, order)):
+                break
+            new.clear()
+            new.update(saved)
+        else:
+            return None
+    return new
+
+
 def instance_map(schematic, netlist, cell):
-    """{schematic instance: [(netlist device, share)]}: for each of the schematic's MOSFETs and
-    resistors, the netlist's devices of the same key (subckt_devices), whose sizes must add up to
-    the schematic's within 1 %; schematic instances that share a key share its devices by size."""
+    """{schematic instance: [(netlist device, share)]}. Nets that both netlists name are the same
+    net; a net that the extraction left unnamed (between two series resistors, say) is bound where
+    one device alone can take it, again and again until nothing more binds. Each schematic MOSFET
+    and resistor then stands for the netlist's devices of the same kind on the same nets, whose
+    sizes must add up to its own within 1 %; schematic instances alike on the same nets share
+    their devices by size."""
     sch, ext = subckt_devices(schematic, cell), subckt_devices(netlist, cell)
+    ext_nets = {n for _, pins, _ in ext.values() for group in pins for n in group}
+    known = {n: n for _, pins, _ in sch.values() for group in pins for n in group if n in ext_nets}
+    progress = True
+    while progress:
+        progress = False
+        for name, (kind, pins, _) in sch.items():
+            if all(n in known for group in pins for n in group):
+                continue
+            bindings = {tuple(sorted(b.items())) for k, p, _ in ext.values() if k == kind
+                        for b in [pin_match(pins, p, known, set(known.values()))] if b is not None}
+            if len(bindings) == 1 and next(iter(bindings)):
+                known.update(dict(next(iter(bindings))))
+                progress = True
     found, wanted = {}, {}
-    for name, (key, m) in ext.items():
-        found.setdefault(key, []).append((name, m))
-    for name, (key, m) in sch.items():
-        wanted.setdefault(key, []).append((name, m))
+    for name, (kind, pins, size) in ext.items():
+        found.setdefault((kind, pins), []).append((name, size))
+    for name, (kind, pins, size) in sch.items():
+        bound = tuple(tuple(sorted(known.get(n, "?" + n) for n in group)) for group in pins)
+        wanted.setdefault((kind, bound), []).append((name, size))
     out = {}
     for key, names in wanted.items():
         total, there = sum(m for _, m in names), found.get(key, [])

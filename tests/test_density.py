@@ -200,3 +200,26 @@ def test_a_schematic_device_that_the_extraction_lacks_fails():
         density.instance_map(SCHEMATIC, short, "eucvec_leaf")
     with pytest.raises(MeasureError, match="no .subckt"):
         density.instance_map(SCHEMATIC, EXTRACTED, "eucvec_other")
+
+
+def test_a_net_that_the_extraction_left_unnamed_is_found_by_its_devices():
+    """two chains of 5.73 um units from VDD, one of two units to OUTN and one of three to OUTP: the
+    nets between them have Magic's names; the unit at OUTN's end binds the first."""
+    schematic = """.subckt eucvec_leaf VDD OUTN OUTP VSS
+XRA VDD RN VSS sky130_fd_pr__res_high_po w=5.73 l=2.685
+XRB RN OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=2.685
+XRC VDD RP1 VSS sky130_fd_pr__res_high_po w=5.73 l=2.685
+XRD RP1 RP2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.685
+XRE RP2 OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=2.685
+.ends eucvec_leaf
+"""
+    extracted = """.subckt eucvec_leaf VDD OUTN OUTP VSS
+X1 VDD net_2 VSS sky130_fd_pr__res_high_po_5p73 l=2.685
+X2 net_1 VDD VSS sky130_fd_pr__res_high_po_5p73 l=2.685
+X3 net_1 OUTN VSS sky130_fd_pr__res_high_po_5p73 l=2.685
+X4 net_3 net_2 VSS sky130_fd_pr__res_high_po_5p73 l=2.685
+X5 OUTP net_3 VSS sky130_fd_pr__res_high_po_5p73 l=2.685
+.ends eucvec_leaf
+"""
+    m = density.instance_map(schematic, extracted, "eucvec_leaf")
+    assert {k: v[0][0] for k, v in m.items()} == {"XRA": "X2", "XRB": "X3", "XRC": "X1", "XRD": "X4", "XRE": "X5"}
