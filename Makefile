@@ -12,7 +12,7 @@
 #   make records    long records on the model: all 64 x 64 word transitions, the band 0.9-1.1 GHz
 #   make flow       the decoder through the kit's stock ORFS flow and its timing at each corner, in
 #                   build/flow (outside CI; signoff runs the same script as its bench flow)
-#   make datasheet  the datasheet's curves: states, band, hd3 and noise_stages at tt, ss_cold and
+#   make datasheet  the datasheet's curves: states, band, hd3, hd3_states and noise_stages at tt, ss_cold and
 #                   ff_hot, and their PNGs in doc/plots (matplotlib, from requirements-doc.txt)
 #   make oprange    the rows over a range of IREF and of the tester's ITEST level (outside CI); the
 #                   table in build/oprange/oprange.md (make oprange-table rewrites it from the runs)
@@ -143,7 +143,7 @@ PYTHON_EXE ?= python3
 plots: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/eucvec_vm.gds doc/plots/eucvec_vm_layout.png
 
-# The datasheet's curves (outside CI): one signoff sim run of the states, band, hd3 and noise_stages
+# The datasheet's curves (outside CI): one signoff sim run of the states, band, hd3, hd3_states and noise_stages
 # benches at the three corners, nominal (no mismatch samples), then scripts/plots.py reads its run
 # folders and writes the PNGs. The plots' packages (matplotlib) are installed here, not by CI.
 DS_RUN := build/signoff/datasheet
@@ -156,7 +156,7 @@ build/.docdeps: requirements-doc.txt
 
 datasheet: layout docdeps
 	@status=0; \
-	$(SIGNOFF) sim signoff/eucvec.toml states band hd3 noise_stages model --corner tt,ss_cold,ff_hot --samples 0 \
+	$(SIGNOFF) sim signoff/eucvec.toml states band hd3 hd3_states noise_stages model --corner tt,ss_cold,ff_hot --samples 0 \
 	  -j $(DS_JOBS) --out $(DS_RUN) || status=1; \
 	$(PYTHON) -m meas.noise_stages $(DS_RUN)/spec/noise_stages/tt --temp 27 --table | grep "^state [0-9]" || status=1; \
 	$(PYTHON) scripts/plots.py $(DS_RUN) --out doc/plots || status=1; \

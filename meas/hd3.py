@@ -8,7 +8,10 @@ drift_floor() the level that a slow drift of the output alone puts at each harmo
 rectangular window: a drift dV across the window reads |dV| / (pi n N) at n f over N cycles.
 
 usage: python3 -m meas.hd3 FILE --from-ns START --cycles N [--freq 1e9]
-FILE: header 'time vout', uniformly spaced samples.
+       python3 -m meas.hd3 FOLDER --states 0,4,...,60 --from-ns START --cycles N
+FILE: header 'time vout', uniformly spaced samples. With --states, FOLDER holds hd3_K.txt for
+each state K (hd3_states bench): it writes hd3_states.csv there (k, hd3_dbc, out_vppd_mv) and
+prints hd3_worst_dbc and hd3_worst_state, the highest HD3 and its state.
 """
 import argparse
 import math
@@ -72,13 +75,39 @@ def drift_floor(rows, freq, start, cycles, harmonics=9):
     return [(n, 20 * math.log10(max(change / (math.pi * n * cycles), 1e-30) / first)) for n in range(2, harmonics + 1)]
 
 
+def over_states(folder, states, freq, start, cycles):
+    """[(k, hd3 dBc, swing V)] of each state's file hd3_K.txt in folder."""
+    return [(k, *hd3(read_table(f"{folder}/hd3_{k}.txt", ["time", "vout"]), freq, start, cycles)) for k in states]
+
+
+def worst(table):
+    """The state with the highest HD3: (k, dBc)."""
+    if not table:
+        raise MeasureError("no state")
+    k, value, _ = max(table, key=lambda row: row[1])
+    return k, value
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("file")
     parser.add_argument("--from-ns", type=float, required=True)
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--freq", type=float, default=1e9)
+    parser.add_argument("--states", help="comma-separated states; FILE is then the folder of hd3_K.txt")
     args = parser.parse_args()
+    if args.states:
+        try:
+            states = [int(k) for k in args.states.split(",")]
+        except ValueError:
+            raise MeasureError(f"--states {args.states!r}: not a list of states") from None
+        table = over_states(args.file, states, args.freq, args.from_ns * 1e-9, args.cycles)
+        with open(f"{args.file}/hd3_states.csv", "w") as out:
+            out.write("k,hd3_dbc,out_vppd_mv\n" + "".join(f"{k},{v:.3f},{a * 2e3:.2f}\n" for k, v, a in table))
+        k, value = worst(table)
+        emit("hd3_worst_dbc", value)
+        emit("hd3_worst_state", k)
+        return
     rows = read_table(args.file, ["time", "vout"])
     value, swing = hd3(rows, args.freq, args.from_ns * 1e-9, args.cycles)
     emit("hd3_dbc", value)

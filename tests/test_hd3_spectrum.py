@@ -65,3 +65,28 @@ def test_a_drift_reads_as_its_floor_at_every_harmonic():
     assert dict(hd3.drift_floor(doubled, 1e9, start, 10))[4] == pytest.approx(floor[4] + 6.02, abs=0.01)
     with pytest.raises(MeasureError):
         hd3.drift_floor(rows[:2000], 1e9, start, 10)
+
+
+def write_state(folder, k, level):
+    lines = ["time vout"] + [f"{t:.6e} {v:.9e}" for t, v in signal({3: level})]
+    (folder / f"hd3_{k}.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("levels", [(-62.0, -48.0, -55.0), (-48.0, -62.0, -55.0)])
+def test_the_states_worst_hd3_in_either_order(tmp_path, levels):
+    states = [0, 4, 8]
+    for k, level in zip(states, levels):
+        write_state(tmp_path, k, level)
+    table = hd3.over_states(tmp_path, states, 1e9, 2e-9, 10)
+    assert [round(v, 2) for _, v, _ in table] == list(levels)
+    assert table[0][2] == pytest.approx(0.2, rel=1e-3)        # 0.1 V peak: 0.2 Vpp
+    k, value = hd3.worst(table)
+    assert (k, round(value, 2)) == (states[levels.index(-48.0)], -48.0)
+
+
+def test_a_missing_state_fails(tmp_path):
+    write_state(tmp_path, 0, -60.0)
+    with pytest.raises(MeasureError):
+        hd3.over_states(tmp_path, [0, 4], 1e9, 2e-9, 10)
+    with pytest.raises(MeasureError):
+        hd3.worst([])
