@@ -159,8 +159,9 @@ datasheet: layout docdeps
 	$(SIGNOFF) sim signoff/eucvec.toml states band hd3 hd3_states noise_stages model --corner tt,ss_cold,ff_hot --samples 0 \
 	  -j $(DS_JOBS) --out $(DS_RUN) || status=1; \
 	$(PYTHON) -m meas.noise_stages $(DS_RUN)/spec/noise_stages/tt --temp 27 --table | grep "^state [0-9]" || status=1; \
-	$(PYTHON) scripts/plots.py $(DS_RUN) --out doc/plots || status=1; \
-	$(PYTHON) scripts/plot_settling.py $(DS_RUN) --out doc/plots/eucvec_settling.png || status=1; \
+	made="make datasheet on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with changes')"; \
+	$(PYTHON) scripts/plots.py $(DS_RUN) --made "$$made" --out doc/plots || status=1; \
+	$(PYTHON) scripts/plot_settling.py $(DS_RUN) --made "$$made" --out doc/plots/eucvec_settling.png || status=1; \
 	exit $$status
 
 # The operating range (outside CI): oprange/eucvec_oprange.toml includes signoff/eucvec.toml whole and

@@ -30,7 +30,7 @@ while k < 64
   set kk = $&k
   set wr_singlescale
   set wr_vecnames
-  wrdata hd3_$kk.txt vout
+  wrdata hd3_{$kk}.txt vout
   destroy all
   let k = k + 4
 end

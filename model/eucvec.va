@@ -8,7 +8,7 @@
 //   quadrature pI, pQ = two first-order all-passes of V(RFIN), 90 deg apart at f0, flat amplitude
 //   PPF        uI = vI x pI, uQ = vQ x pI (complex gains at f0); the gates' load grows with the
 //              tails, so 1 / vI = aI0 + aI1 xI + aI2 xQ and likewise for vQ (x = axis tail / 1 mA)
-//   pairs      i = g(I_IP) uI - g(I_IN) uI + g(I_QP) uQ - g(I_QN) uQ, with the pairs' gm law
+//   pairs      i = gIP(I_IP) uI - gIN(I_IN) uI + gQP(I_QP) uQ - gQN(I_QN) uQ, each pair's gm law
 //              g(I) = sum gr_n x^n + j sum gi_n x^n (x = I / 1 mA), measured at the core's ports
 //   output     core node: i = (G + j w C) v, G and C growing with the tails; buffer gain ab with a
 //              pole at fb, behind ro to the pins (differential), common mode vocm
@@ -39,9 +39,11 @@ module eucvec(RFIN, OUTP, OUTN, IREF, ITEST, VDD, VDDC, VSS,
   parameter real wi4 = 203.91e-6, wi5 = 407.79e-6, wi6 = 815.46e-6;
   parameter real wq0 = 12.75e-6, wq1 = 25.49e-6, wq2 = 50.98e-6, wq3 = 101.96e-6;
   parameter real wq4 = 203.91e-6, wq5 = 407.79e-6, wq6 = 815.46e-6;
-  // the pairs' gm law (S), real and imaginary parts, x = tail / 1 mA
-  parameter real gir1 = 0, gir2 = 0, gir3 = 0, gir4 = 0, gii1 = 0, gii2 = 0;
-  parameter real gqr1 = 0, gqr2 = 0, gqr3 = 0, gqr4 = 0, gqi1 = 0, gqi2 = 0;
+  // each pair's gm law (S), real and imaginary parts, x = tail / 1 mA
+  parameter real gipr1 = 0, gipr2 = 0, gipr3 = 0, gipr4 = 0, gipi1 = 0, gipi2 = 0;
+  parameter real ginr1 = 0, ginr2 = 0, ginr3 = 0, ginr4 = 0, gini1 = 0, gini2 = 0;
+  parameter real gqpr1 = 0, gqpr2 = 0, gqpr3 = 0, gqpr4 = 0, gqpi1 = 0, gqpi2 = 0;
+  parameter real gqnr1 = 0, gqnr2 = 0, gqnr3 = 0, gqnr4 = 0, gqni1 = 0, gqni2 = 0;
   // PPF: 1 / v = a0 + a1 xI + a2 xQ (complex, V/V at f0 per volt at RFIN)
   parameter real ai0r = -0.2, ai0i = 0, ai1r = 0, ai1i = 0, ai2r = 0, ai2i = 0;
   parameter real aq0r = 0, aq0i = 0.2, aq1r = 0, aq1i = 0, aq2r = 0, aq2i = 0;
@@ -115,13 +117,13 @@ module eucvec(RFIN, OUTP, OUTN, IREF, ITEST, VDD, VDDC, VSS,
 
     // ---- pairs: gm law of each pair's tail; axis gm = g(+ pair) - g(- pair) ----
     // current of the I axis as a complex gain on pI: (gr + j gi) (vir + j vii)
-    gr = law(V(tip) / 1e-3, gir1, gir2, gir3, gir4) - law(V(tin) / 1e-3, gir1, gir2, gir3, gir4);
-    gi = law(V(tip) / 1e-3, gii1, gii2, 0, 0) - law(V(tin) / 1e-3, gii1, gii2, 0, 0);
+    gr = law(V(tip) / 1e-3, gipr1, gipr2, gipr3, gipr4) - law(V(tin) / 1e-3, ginr1, ginr2, ginr3, ginr4);
+    gi = law(V(tip) / 1e-3, gipi1, gipi2, 0, 0) - law(V(tin) / 1e-3, gini1, gini2, 0, 0);
     cr = gr * vir - gi * vii;
     ci = gr * vii + gi * vir;
     // and the Q axis's
-    gr = law(V(tqp) / 1e-3, gqr1, gqr2, gqr3, gqr4) - law(V(tqn) / 1e-3, gqr1, gqr2, gqr3, gqr4);
-    gi = law(V(tqp) / 1e-3, gqi1, gqi2, 0, 0) - law(V(tqn) / 1e-3, gqi1, gqi2, 0, 0);
+    gr = law(V(tqp) / 1e-3, gqpr1, gqpr2, gqpr3, gqpr4) - law(V(tqn) / 1e-3, gqnr1, gqnr2, gqnr3, gqnr4);
+    gi = law(V(tqp) / 1e-3, gqpi1, gqpi2, 0, 0) - law(V(tqn) / 1e-3, gqni1, gqni2, 0, 0);
     cr = cr + gr * vqr - gi * vqi;
     ci = ci + gr * vqi + gi * vqr;
     // turn by +135 deg (pI lags the RF input by 135 deg at f0)

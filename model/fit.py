@@ -8,12 +8,14 @@ params.txt holds, on the transistors at that corner:
   zout K z zc          an AC ampere into the core's outputs: volts at the pins and at the core
   zpin K z             an AC ampere into the pins: volts at the pins (with the bench's load)
   gm K INJ vI vQ io    gates pushed from the I or Q side, outputs held: gate volts, output current
+  gmn K INJ vI vQ io   the same in state 32 + K, where the I- and Q- pairs carry the same codes
   end
 for the 17 table states K = 0..16. Each axis's gm in state K solves the two injections' equations
-io = gI vI + gQ vQ (design review D3: both axes on as the decoder sets them, at the ports). The
-laws are least-squares fits against x = tail / 1 mA, the tail being the sum of the ITEST bit
-weights of the state's code:
-  g(x)     = sum_{n=1..4} gr_n x^n + j sum_{n=1..2} gi_n x^n         (each axis)
+io = gI vI + gQ vQ (design review D3: both axes on as the decoder sets them, at the ports); in
+quadrant 0 that is the I+ and Q+ pairs' gm, in quadrant 2 less the I- and Q- pairs' (design review
+M2: each pair its own law, as their wiring differs). The laws are least-squares fits against
+x = tail / 1 mA, the tail being the sum of the ITEST bit weights of the state's code:
+  g(x)     = sum_{n=1..4} gr_n x^n + j sum_{n=1..2} gi_n x^n         (each pair: ip, in, qp, qn)
   1 / v    = a0 + a1 xI + a2 xQ                                       (PPF outputs, complex)
   G + jwC  = 1 / zc = (g0 + g1 (xI + xQ) + g2 (xI^2 + xQ^2)) + jw (c0 + c1 (..) + c2 (..))
 The buffer: A = z / zc (mean), the pins' own resistance ro from zpin against the bench's load
@@ -32,6 +34,7 @@ F0 = 1e9
 W0 = 2 * math.pi * F0
 STATES = 17
 X_UNIT = 1e-3
+PAIRS = ("ip", "in", "qp", "qn")
 # the benches' next stage: 5 kohm differential and 200 fF from each pin to ground (100 fF differential)
 LOAD_R = 5e3
 LOAD_C_DIFF = 100e-15
@@ -41,7 +44,7 @@ def parse(path):
     """The records of params.txt, checked whole."""
     lines = read_text(path).split("\n")
     dac = {"i": {}, "q": {}}
-    op, rf, zout, zpin, gm = {}, {}, {}, {}, {}
+    op, rf, zout, zpin, gm, gmn = {}, {}, {}, {}, {}, {}
     ended = False
     for number, line in enumerate(lines, 1):
         words = line.split()
@@ -63,9 +66,10 @@ def parse(path):
                 zout[int(words[1])] = (complex(v[0], v[1]), complex(v[2], v[3]))
             elif kind == "zpin" and len(words) == 4:
                 zpin[int(words[1])] = complex(float(words[2]), float(words[3]))
-            elif kind == "gm" and len(words) == 9 and words[2] in ("i", "q"):
+            elif kind in ("gm", "gmn") and len(words) == 9 and words[2] in ("i", "q"):
                 v = [float(w) for w in words[3:]]
-                gm.setdefault(int(words[1]), {})[words[2]] = (complex(v[0], v[1]), complex(v[2], v[3]), complex(v[4], v[5]))
+                table = gm if kind == "gm" else gmn
+                table.setdefault(int(words[1]), {})[words[2]] = (complex(v[0], v[1]), complex(v[2], v[3]), complex(v[4], v[5]))
             else:
                 raise ValueError
         except ValueError:
@@ -76,17 +80,17 @@ def parse(path):
     for axis in dac:
         if sorted(dac[axis]) != sorted(keys):
             raise MeasureError(f"{path}: the DAC readings of axis {axis} are not code 0 and the 7 bits")
-    for name, table in (("op", op), ("rf", rf), ("zout", zout), ("zpin", zpin), ("gm", gm)):
+    for name, table in (("op", op), ("rf", rf), ("zout", zout), ("zpin", zpin), ("gm", gm), ("gmn", gmn)):
         if sorted(table) != list(range(STATES)):
             raise MeasureError(f"{path}: '{name}' records are not the states 0..{STATES - 1}")
-    if any(sorted(gm[k]) != ["i", "q"] for k in gm):
+    if any(sorted(t[k]) != ["i", "q"] for t in (gm, gmn) for k in t):
         raise MeasureError(f"{path}: a state lacks its I or Q injection")
     numbers = [x for axis in dac.values() for x in axis.values()] + [x for row in op.values() for x in row]
     numbers += [abs(c) for table in (rf, zout) for row in table.values() for c in row] + [abs(c) for c in zpin.values()]
-    numbers += [abs(c) for row in gm.values() for side in row.values() for c in side]
+    numbers += [abs(c) for t in (gm, gmn) for row in t.values() for side in row.values() for c in side]
     if not all(math.isfinite(x) for x in numbers):
         raise MeasureError(f"{path}: a value is not finite")
-    return {"dac": dac, "op": op, "rf": rf, "zout": zout, "zpin": zpin, "gm": gm}
+    return {"dac": dac, "op": op, "rf": rf, "zout": zout, "zpin": zpin, "gm": gm, "gmn": gmn}
 
 
 def bit_weights(dac):
@@ -132,22 +136,24 @@ def fit(records, codes):
     ii = np.array([tail(weights["i"], ci) for ci, _ in codes])
     iq = np.array([tail(weights["q"], cq) for _, cq in codes])
     xi, xq = ii / X_UNIT, iq / X_UNIT
-    gms = [axis_gm(records["gm"][k]) for k in range(STATES)]
-    gi = np.array([g[0] for g in gms])
-    gq = np.array([g[1] for g in gms])
+    pos = [axis_gm(records["gm"][k]) for k in range(STATES)]
+    neg = [axis_gm(records["gmn"][k]) for k in range(STATES)]
+    laws = {"ip": (xi, np.array([g[0] for g in pos])), "qp": (xq, np.array([g[1] for g in pos])),
+            "in": (xi, -np.array([g[0] for g in neg])), "qn": (xq, -np.array([g[1] for g in neg]))}
     params = {}
     for b in range(7):
         params[f"wi{b}"] = weights["i"][b]
         params[f"wq{b}"] = weights["q"][b]
     residual = {}
-    for axis, x, g in (("i", xi, gi), ("q", xq, gq)):
+    for pair in PAIRS:
+        x, g = laws[pair]
         coeffs = fit_law(x, g)
         for n, c in enumerate(coeffs[0], 1):
-            params[f"g{axis}r{n}"] = c
+            params[f"g{pair}r{n}"] = c
         for n, c in enumerate(coeffs[1], 1):
-            params[f"g{axis}i{n}"] = c
-        fitted = np.array([pair_gm(params, axis, i) for i in x * X_UNIT])
-        residual[f"gm_{axis}_pct"] = float(np.max(np.abs(fitted - g)) / np.max(np.abs(g)) * 100)
+            params[f"g{pair}i{n}"] = c
+        fitted = np.array([pair_gm(params, pair, i) for i in x * X_UNIT])
+        residual[f"gm_{pair}_pct"] = float(np.max(np.abs(fitted - g)) / np.max(np.abs(g)) * 100)
     # PPF outputs under the gates' load
     basis = np.stack([np.ones(STATES), xi, xq], 1).astype(complex)
     for axis, column in (("i", 0), ("q", 1)):
@@ -208,11 +214,12 @@ def load_impedance(r=LOAD_R, c_diff=LOAD_C_DIFF, freq=F0):
     return 1 / (1 / r + 2j * math.pi * freq * c_diff)
 
 
-def pair_gm(params, axis, current):
-    """A pair's gm (complex, S) at its tail current (A): the law of model/eucvec.va."""
+def pair_gm(params, pair, current):
+    """A pair's gm (complex, S) at its tail current (A): the law of model/eucvec.va (pair: ip, in,
+    qp, qn)."""
     x = current / X_UNIT
-    real = sum(params[f"g{axis}r{n}"] * x ** n for n in range(1, 5))
-    imag = sum(params[f"g{axis}i{n}"] * x ** n for n in range(1, 3))
+    real = sum(params[f"g{pair}r{n}"] * x ** n for n in range(1, 5))
+    imag = sum(params[f"g{pair}i{n}"] * x ** n for n in range(1, 3))
     return complex(real, imag)
 
 
@@ -235,8 +242,8 @@ def predict_tails(params, ii, iq, routes, load=None):
                      params["ai0i"] + params["ai1i"] * xi + params["ai2i"] * xq)
     vq = 1 / complex(params["aq0r"] + params["aq1r"] * xi + params["aq2r"] * xq,
                      params["aq0i"] + params["aq1i"] * xi + params["aq2i"] * xq)
-    current = (pair_gm(params, "i", tip) - pair_gm(params, "i", tin)) * vi \
-        + (pair_gm(params, "q", tqp) - pair_gm(params, "q", tqn)) * vq
+    current = (pair_gm(params, "ip", tip) - pair_gm(params, "in", tin)) * vi \
+        + (pair_gm(params, "qp", tqp) - pair_gm(params, "qn", tqn)) * vq
     basis = (1, xi + xq, xi * xi + xq * xq)
     admittance = sum(params[f"g{n}"] * basis[n] for n in range(3)) + 1j * W0 * sum(params[f"c{n}"] * basis[n] for n in range(3))
     load = load_impedance() if load is None else load

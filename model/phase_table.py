@@ -50,7 +50,8 @@ def read_card(path):
                 params[name] = float(value)
             except ValueError:
                 raise MeasureError(f"{path}: not a parameter: {line}") from None
-    needed = ["ab", "fb", "ro"] + [f"g{a}{p}{n}" for a in "iq" for p, m in (("r", 4), ("i", 2)) for n in range(1, m + 1)]
+    needed = ["ab", "fb", "ro"] + [f"g{pair}{p}{n}" for pair in fit.PAIRS for p, m in (("r", 4), ("i", 2))
+                                   for n in range(1, m + 1)]
     missing = [name for name in needed if name not in params]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")

@@ -20,8 +20,10 @@ UNIT = 12.75e-6
 KNOWN = {
     **{f"wi{b}": UNIT * 2 ** b * (1 + 0.01 * b) for b in range(7)},
     **{f"wq{b}": UNIT * 2 ** b * (1 - 0.005 * b) for b in range(7)},
-    "gir1": 5.7e-3, "gir2": -4.0e-3, "gir3": 1.8e-3, "gir4": -3.7e-4, "gii1": -3.9e-5, "gii2": 1.8e-5,
-    "gqr1": 5.5e-3, "gqr2": -3.8e-3, "gqr3": 1.7e-3, "gqr4": -3.5e-4, "gqi1": -3.0e-5, "gqi2": 1.0e-5,
+    "gipr1": 5.7e-3, "gipr2": -4.0e-3, "gipr3": 1.8e-3, "gipr4": -3.7e-4, "gipi1": -3.9e-5, "gipi2": 1.8e-5,
+    "ginr1": 5.8e-3, "ginr2": -4.2e-3, "ginr3": 1.9e-3, "ginr4": -3.9e-4, "gini1": -3.5e-5, "gini2": 1.5e-5,
+    "gqpr1": 5.5e-3, "gqpr2": -3.8e-3, "gqpr3": 1.7e-3, "gqpr4": -3.5e-4, "gqpi1": -3.0e-5, "gqpi2": 1.0e-5,
+    "gqnr1": 5.4e-3, "gqnr2": -3.6e-3, "gqnr3": 1.6e-3, "gqnr4": -3.3e-4, "gqni1": -2.5e-5, "gqni2": 0.8e-5,
     "ai0r": -0.2, "ai0i": -0.0002, "ai1r": -0.058, "ai1i": 0.015, "ai2r": -0.057, "ai2i": 0.018,
     "aq0r": 0.08, "aq0i": 0.197, "aq1r": -0.033, "aq1i": 0.059, "aq2r": -0.032, "aq2i": 0.059,
     "g0": 8.0e-4, "g1": 3.9e-4, "g2": -7.0e-5, "c0": 7.0e-14, "c1": -2.0e-15, "c2": 4.0e-16,
@@ -54,7 +56,8 @@ def known_records(params=KNOWN):
         basis = (1, xi + xq, xi * xi + xq * xq)
         y = sum(params[f"g{n}"] * basis[n] for n in range(3)) + 1j * fit.W0 * sum(params[f"c{n}"] * basis[n] for n in range(3))
         zc = 1 / y
-        gi, gq = fit.pair_gm(params, "i", ii), fit.pair_gm(params, "q", iq)
+        gi, gq = fit.pair_gm(params, "ip", ii), fit.pair_gm(params, "qp", iq)
+        gin, gqn = fit.pair_gm(params, "in", ii), fit.pair_gm(params, "qn", iq)
         h = fit.predict(params, ci, cq, (1, 0, 1, 0) if k < 16 else (0, 1, 1, 0))
         ivdd = params["ivdd"] + (full_i - ii) + (full_q - iq)
         lines.append(f"op {k} {params['vocm']!r} {ivdd!r} {params['vref']!r} {params['iref0']!r}")
@@ -64,6 +67,8 @@ def known_records(params=KNOWN):
         # two injections with unequal gate voltages
         for inj, (a, b) in (("i", (600 - 1300j, -10 + 90j)), ("q", (-9 + 88j, 460 - 1340j))):
             lines.append(f"gm {k} {inj} {c(a)} {c(b)} {c(gi * a + gq * b)}")
+            # quadrant 2: the I- and Q- pairs, whose current leaves the outputs the other way
+            lines.append(f"gmn {k} {inj} {c(a)} {c(b)} {c(-(gin * a + gqn * b))}")
     lines.append("end")
     return "\n".join(lines) + "\n"
 
@@ -93,7 +98,7 @@ def test_axis_gm_solves_both_axes():
     assert fit.axis_gm(record2)[0] == pytest.approx(gi, rel=1e-9)
 
 
-@pytest.mark.parametrize("change", ["no end", "garbled", "missing state", "missing bit", "nan"])
+@pytest.mark.parametrize("change", ["no end", "garbled", "missing state", "missing bit", "nan", "missing quadrant 2"])
 def test_a_short_or_garbled_params_file_fails(tmp_path, change):
     text = known_records()
     if change == "no end":
@@ -102,6 +107,8 @@ def test_a_short_or_garbled_params_file_fails(tmp_path, change):
         text = text.replace("zpin 3 ", "zpin 3 x")
     elif change == "missing state":
         text = "\n".join(line for line in text.split("\n") if not line.startswith("zout 16 "))
+    elif change == "missing quadrant 2":
+        text = "\n".join(line for line in text.split("\n") if not line.startswith("gmn 7 q "))
     elif change == "missing bit":
         text = "\n".join(line for line in text.split("\n") if not line.startswith("dac q 5 "))
     else:

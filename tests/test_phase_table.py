@@ -12,8 +12,8 @@ STEP = 5.625
 TABLE = phase_table.states()[1]
 
 # an ideal circuit: a linear gm law, a perfect PPF (vQ = j vI), a flat output
-IDEAL = {"gir1": 5e-3, "gir2": 0, "gir3": 0, "gir4": 0, "gii1": 0, "gii2": 0,
-         "gqr1": 5e-3, "gqr2": 0, "gqr3": 0, "gqr4": 0, "gqi1": 0, "gqi2": 0,
+IDEAL = {**{f"g{pair}r{n}": (5e-3 if n == 1 else 0) for pair in ("ip", "in", "qp", "qn") for n in range(1, 5)},
+         **{f"g{pair}i{n}": 0 for pair in ("ip", "in", "qp", "qn") for n in range(1, 3)},
          "ai0r": 1, "ai0i": 0, "ai1r": 0, "ai1i": 0, "ai2r": 0, "ai2i": 0,
          "aq0r": 0, "aq0i": -1, "aq1r": 0, "aq1i": 0, "aq2r": 0, "aq2i": 0,
          "g0": 1e-3, "g1": 0, "g2": 0, "c0": 0, "c1": 0, "c2": 0, "ab": 1, "fb": 1e15, "ro": 1e-3}
@@ -64,7 +64,7 @@ def test_two_percent_on_one_axis(tmp_path, cards, axis, sign):
 
 
 def test_the_spread_over_the_laws(tmp_path, cards):
-    bent = dict(IDEAL, gir2=-1e-3, gqr2=-1e-3)
+    bent = dict(IDEAL, gipr2=-1e-3, ginr2=-1e-3, gqpr2=-1e-3, gqnr2=-1e-3)
     write_card(cards / "eucvec_ss_cold.spice", bent)
     rows, summary = phase_table.build(readings(tmp_path / "r.csv"), "tt", cards)
     assert max(abs(r[1]) for r in rows) < 1e-6           # the tt law is still ideal

@@ -16,7 +16,7 @@ CORNERS = ["tt", "ss_cold"]
 
 def fill(run, corners=CORNERS):
     for corner in corners:
-        for bench in ("states", "band", "hd3", "noise_stages"):
+        for bench in ("states", "band", "hd3", "hd3_states", "noise_stages"):
             folder = run / "spec" / bench / corner
             folder.mkdir(parents=True)
             (folder / "run.log").write_text("\n")
@@ -29,6 +29,9 @@ def fill(run, corners=CORNERS):
             "k freq_hz phase_deg gain_db\n" + "".join(" ".join(f"{v:.12g}" for v in row) + "\n" for row in rows))
         (run / "spec/hd3" / corner / "hd3.txt").write_text(
             "time vout\n" + "".join(f"{t:.6e} {v:.9e}\n" for t, v in signal({3: -55.0}, n=4100)))
+        for k in plots.HD3_STATES:                      # the highest HD3 in state 20
+            (run / "spec/hd3_states" / corner / f"hd3_{k}.txt").write_text(
+                "time vout\n" + "".join(f"{t:.6e} {v:.9e}\n" for t, v in signal({3: -50.0 if k == 20 else -60.0}, n=4100)))
         folder = run / "spec/noise_stages" / corner
         (folder / "run.sp").write_text("* run at tt\n.temp 27\n.param vdd=1.8\n")
         raw(folder, vectors(), "noise_stages_0.raw")
@@ -42,13 +45,14 @@ def test_a_whole_run_gives_every_curve(tmp_path):
     assert ks == list(range(64)) and max(errors) == pytest.approx(1.5, abs=1e-5)
     assert max(abs(e) for e in data["states"]["ss_cold"][1]) == pytest.approx(0.5, abs=1e-5)
     assert [round(entry[1], 4) for entry in data["band"]["tt"]] == [0.4, 0.6, 0.5]
+    assert plots.hd3.worst(data["hd3_states"][CORNERS[-1]])[0] == 20
     spectrum, drift = data["hd3"]["ss_cold"]
     assert dict(spectrum)[3] == pytest.approx(-55.0, abs=0.01) and dict(drift)[3] < -150
     shares, nfs = data["noise"]
     assert shares[8]["ppf"] == pytest.approx(40.0, abs=1e-9) and set(nfs) == {0, 8}
 
 
-@pytest.mark.parametrize("damage", ["missing_states", "garbled_band", "short_hd3", "missing_raw",
+@pytest.mark.parametrize("damage", ["missing_states", "garbled_band", "short_hd3", "missing_hd3_state", "missing_raw",
                                     "garbled_raw", "no_run", "no_temp"])
 def test_a_missing_or_garbled_input_fails_before_drawing(tmp_path, damage, monkeypatch):
     fill(tmp_path)
@@ -61,6 +65,8 @@ def test_a_missing_or_garbled_input_fails_before_drawing(tmp_path, damage, monke
     elif damage == "short_hd3":
         path = spec / "hd3/tt/hd3.txt"
         path.write_text("\n".join(path.read_text().split("\n")[:2000]) + "\n")
+    elif damage == "missing_hd3_state":
+        (spec / "hd3_states/tt/hd3_40.txt").unlink()
     elif damage == "missing_raw":
         (spec / "noise_stages/tt/noise_stages_8.raw").unlink()
     elif damage == "garbled_raw":
@@ -73,5 +79,6 @@ def test_a_missing_or_garbled_input_fails_before_drawing(tmp_path, damage, monke
     with pytest.raises(MeasureError):
         plots.load(tmp_path, CORNERS, "tt")
     monkeypatch.setattr(plots, "draw", lambda *a: pytest.fail("drew from a damaged run"))
-    assert plots.main([str(tmp_path), "--out", str(tmp_path / "png"), "--corners", ",".join(CORNERS)]) == 1
+    assert plots.main([str(tmp_path), "--out", str(tmp_path / "png"), "--corners", ",".join(CORNERS),
+                       "--made", "a test"]) == 1
     assert not (tmp_path / "png").exists()

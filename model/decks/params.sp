@@ -125,6 +125,44 @@ while k < 17
   destroy all
   let k = k + 1
 end
+* ---- the same 17 codes in quadrant 2 (states 32..48): the I- and Q- pairs' gm ----
+let k = 0
+while k < 17
+  let r = 3*(k + 32)
+  foreach pin $eucvec_pins
+    let val = v_{$pin}[r]*$vsup
+    alter v$pin dc = $&val
+  end
+  alter vs ac = 0
+  alter rhp = 1e12
+  alter rhn = 1e12
+  op
+  let tmp = v(xdut.cop)
+  set vcp = $&tmp
+  let tmp = v(xdut.con)
+  set vcn = $&tmp
+  alter vhp dc = $vcp
+  alter vhn dc = $vcn
+  alter rhp = 1e-3
+  alter rhn = 1e-3
+  foreach inj i q
+    alter iinj{$inj} ac = 1
+    ac lin 1 1e9 1e9
+    let vi = v(xdut.ip)-v(xdut.im)
+    let vq = v(xdut.qp)-v(xdut.qm)
+    let io = (i(vhp)-i(vhn))/2
+    let a1 = real(vi)
+    let a2 = imag(vi)
+    let a3 = real(vq)
+    let a4 = imag(vq)
+    let a5 = real(io)
+    let a6 = imag(io)
+    echo "gmn $&k $inj $&a1 $&a2 $&a3 $&a4 $&a5 $&a6" >> params.txt
+    alter iinj{$inj} ac = 0
+  end
+  destroy all
+  let k = k + 1
+end
 echo "end" >> params.txt
 .endc
 .end
