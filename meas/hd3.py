@@ -103,7 +103,7 @@ def main():
             raise MeasureError(f"--states {args.states!r}: not a list of states") from None
         table = over_states(args.file, states, args.freq, args.from_ns * 1e-9, args.cycles)
         with open(f"{args.file}/hd3_states.csv", "w") as out:
-            out.write("k,hd3_dbc,out_vppd_mv\n" + "".join(f"{k},{v:.3f},{a * 2e3:.2f}\n" for k, v, a in table))
+            out.write("k,hd3_dbc,out_vppd_mv\n" + "".join(f"{k},{v:.3f},{a * 1e3:.2f}\n" for k, v, a in table))
         k, value = worst(table)
         emit("hd3_worst_dbc", value)
         emit("hd3_worst_state", k)

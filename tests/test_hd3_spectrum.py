@@ -90,3 +90,19 @@ def test_a_missing_state_fails(tmp_path):
         hd3.over_states(tmp_path, [0, 4], 1e9, 2e-9, 10)
     with pytest.raises(MeasureError):
         hd3.worst([])
+
+
+def test_the_states_table_file(tmp_path):
+    for k in (0, 4):
+        write_state(tmp_path, k, -60.0 - k)
+    import sys
+    argv = sys.argv
+    sys.argv = ["hd3", str(tmp_path), "--states", "0,4", "--from-ns", "2", "--cycles", "10"]
+    try:
+        hd3.main()
+    finally:
+        sys.argv = argv
+    lines = (tmp_path / "hd3_states.csv").read_text().split("\n")
+    assert lines[0] == "k,hd3_dbc,out_vppd_mv"
+    k, value, swing = lines[1].split(",")
+    assert (k, float(value)) == ("0", -60.0) and float(swing) == pytest.approx(200.0, rel=1e-3)   # 0.1 V peak
