@@ -546,3 +546,70 @@ The benches band and noise_stages, the plots (`make datasheet`) and the operatin
   150 uA the RMS phase error 4.09 deg at ss_cold, where the DAC margin is -52 mV; at an ITEST level
   of 0.3 V, 3.91 % (ff_hot, mismatch). IREF is specified at 100 uA, so no row is missed; the one
   table, measured at 100 uA, is what narrows the range on the phase side.
+
+## Current density, first on the drawn core (design review E4)
+
+The project's own check (meas/density.py, bench density of signoff/eucvec.toml, row
+current_density at ff_hot): every strap and cut group that a leaf's layout script lists, its width
+or cut count read back from the GDS, against the largest DC current in it from a DC run of the whole
+circuit over the decoder's vector rows, and the kit's DC limits at 90 C.
+
+- **The core's lines and cuts under the kit's DC limits.** Listed and checked against the
+  currents of the DC run at ff_hot (unit 12.97 uA, a pair's tail 1.64 mA, a load 0.86 mA): each
+  switch row's dac and VDD m2 lines 0.14 um wide with 32 units, 0.41 mA (2.9 mA/um against 2.8);
+  the route straps' and the dac link's via2, two cuts for 1.64 mA (0.96 mA); the tail lines' via2,
+  two cuts; each output strap's via2 on the output line, one cut for 0.86 mA; and the DACs' 3.3 mA
+  of VSS, which left the array through a 0.26 um m1 link and 0.5 um m1 edge strips. Cause: the
+  core was drawn before the check, to the rules' least widths. Fix (layout/eucvec_vm.py): the dac
+  and VDD lines 0.28 um (row 4's VDD line 0.17 um, between its vias' pads), six via2 cuts on each
+  route strap and on the dac link, four on each tail line, three on each output strap, a 0.93 um m1
+  bar over the array's upper tap row and a 1.15 um m1 edge strip on each side up to the VSS pins
+  placed on them. Run: `signoff sim signoff/eucvec.toml density --corner ff_hot`, least ratio 1.17
+  (a switch row's VDD via2, one cut for 32 units); `signoff run signoff/eucvec_vm.toml` SIGNOFF PASS,
+  the inputs' coupling imbalance still 0.000 fF and their spread 0.88 %.
+- **DRC after widening: row 4's VDD line 0.13 um from an ic link's via2 pad** (KLayout m2.2, Magic
+  met2.2; the via2 pad is 0.28 um tall where a via1 pad is 0.26). Fix: that line 0.17 um wide.
+- **signoff refused the first density bench**: "the command of bench density never read
+  $SIGNOFF_NETLIST, so its figures are not this circuit's". Cause: the DC run read the schematic
+  leaves, whose devices it could name. Fix: the run takes signoff's netlist (the drawn leaves
+  extracted), and each schematic instance is found among the extracted devices by what it is: the
+  same model and length on the same gate, bulk and source-drain pair, total width equal (the core's
+  fingers are drawn 1 um where the schematic has 2, m doubled); nets in lower case, as ngspice
+  reads them; a net that the extraction left unnamed (the s2d's between series resistors) bound by
+  the devices on it (tests/test_density.py).
+- **ngspice: a counter defined after an op is lost at the next op** ("&r: no such variable"): each
+  analysis opens a plot, and a vector lives in the plot where it was made. Fix: the counters are
+  defined before the first op, in the const plot, which every plot sees.
+- **The DC run took 3 to 7 minutes** (192 vector rows, about 1 s an operating point of the whole
+  circuit). Fix: the 64 states' normal rows and the two test rows with a DAC at full code on its
+  ITEST route, 66 rows, 1.5 minutes; the same least ratio (1.171).
+
+## The decoder's code-0 rule, HD3 over states, the table on dies, M2
+
+- **An axis at code 0 still routed (design review C1, E5).** Fix: the decoder routes an axis at
+  code 0 nowhere in normal mode, so the core holds its tail at VDDC; test mode keeps ET on at every
+  code; reset routes EIP alone. The table generator, the vectors, the bench model's check and the
+  reset test follow, and the logic fault was regenerated against the new RTL (caught: 139 failed
+  checks). The code-0 states at the hot, low-supply crossings, states bench before and after (the
+  mended core extracted, commits 9e5ab4e and d0f6863, `signoff sim crossings/eucvec_crossings.toml
+  states --corner ss_hot_lv,tt_rchigh_hot_lv -j 2`): states 0 / 16 / 32 / 48 at ss_hot_lv -1.97 /
+  -1.01 / -1.97 / -1.01 deg before, -1.48 / -0.55 / -1.47 / -0.55 after (RMS 0.61 to 0.54 deg); at
+  tt_rchigh_hot_lv +0.07 / -2.33 / +0.07 / -2.32 before, -0.64 / -2.67 / -0.63 / -2.67 after (RMS 0.96
+  to 1.00 deg). The weakly conducting idle pair is gone; where it had happened to pull a state
+  toward the table (tt_rchigh_hot_lv), that state's error grows by up to 0.7 deg, inside the
+  budget.
+- **Turn-ons from code 0 are the slowest steps.** With 0 to 1 and 32 to 33 in the cross words the
+  transistors' worst settling is 4.1 / 3.7 / 4.5 ns (model bench, tt / ss_cold / ff_hot) against
+  2.6 / 3.3 / 2.5 ns on the old words: a tail held at VDDC is pulled down to its level by the
+  axis's least code. Within the 10 ns row.
+- **ngspice read `wrdata hd3_$kk.txt` as the variable kk.txt** (hd3_states, no file written).
+  Fix: braces, `hd3_{$kk}.txt`. The states table's swing column was written twice its value (the
+  swing is already peak to peak): fixed, with a test.
+- **M2: each pair its own gm law did not move model_phase.** The model bench measured the I- and
+  Q- pairs' gm at the same 17 codes in quadrant 2 and fitted four laws: 0.576 / 0.770 / 0.529 deg
+  before, 0.577 / 0.771 / 0.531 after (tt / ss_cold / ff_hot). Quadrants 0 and 2 already agreed
+  within 0.32 deg; the larger differences (-0.58 to +0.34 deg at tt, worst state 50) stay in
+  quadrants 1 and 3, where one axis runs on its + pair and the other on its - pair. Cause not run
+  down; the pair laws are not it. The quadrant's sign pattern moves the Miller loading of the
+  PPF's outputs through the pairs' gate-drain capacitance, which the model's PPF fit (quadrant 0
+  alone) does not see: a suspicion, not shown.
