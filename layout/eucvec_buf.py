@@ -158,7 +158,7 @@ def sink_straps(c, a, spines):
         xs = spines[name]
         left = sum(1 for k, s in drains.items() if s == side and m.sd[k] < xs)
         right = sum(1 for k, s in drains.items() if s == side and m.sd[k] > xs)
-        for part, n, x in (("left", left, (m.sd[2] + xs) / 2 - 0.4), ("right", right, xs + 1.2)):
+        for part, n, x in (("left", left, xs - 1.2), ("right", right, xs + 1.2)):
             if n:
                 c.strap(f"sinks' {name} line, {part} of its drop", "m2", x, (lo + hi) / 2, "y", hi - lo,
                         [(inst[side], n * per_column)])
@@ -240,7 +240,8 @@ def follower_straps(c, f):
 
 
 def spines(c, a, f):
-    """OUTP and OUTN from the followers' lines down to the sinks' lines, on m3, four via2 cuts at each end."""
+    """OUTP and OUTN from the followers' lines down to the sinks' lines, on m3: four via2 cuts on the
+    followers' line, eight on the sinks' (their m2 pad stands 0.085 past the 0.6 um line)."""
     y0 = f["y0"]
     out = {}
     for name, dx in (("OUTP", -SPINE_DX), ("OUTN", SPINE_DX)):
@@ -250,12 +251,12 @@ def spines(c, a, f):
         slo, shi = a["lines"][name]
         y_bot = snap((slo + shi) / 2)
         via_array(c, "via2", x, y_top, 2, 2)
-        via_array(c, "via2", x, y_bot, 3, 1)
+        via_array(c, "via2", x, y_bot, 4, 2)
         vline(c, "m3", x, y_bot - 0.25, y_top + 0.4, SPINE_W)
         fol, sink = [({"OUTP": "XMFP", "OUTN": "XMFN"}[name], 1.0)], [({"OUTP": "XMSP", "OUTN": "XMSN"}[name], 1.0)]
         c.strap(f"{name} drop (m3)", "m3", x, (y_top + y_bot) / 2, "x", SPINE_W, fol)
         c.cuts(f"{name} drop via2 on the followers' line", "via2", (x - 0.5, y_top - 0.5, x + 0.5, y_top + 0.5), 4, fol)
-        c.cuts(f"{name} drop via2 on the sinks' line", "via2", (x - 0.7, y_bot - 0.3, x + 0.7, y_bot + 0.3), 3, sink)
+        c.cuts(f"{name} drop via2 on the sinks' line", "via2", (x - 0.9, y_bot - 0.4, x + 0.9, y_bot + 0.4), 8, sink)
         out[name] = x
     return out
 
