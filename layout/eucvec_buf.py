@@ -11,8 +11,8 @@ usage: eucvec_buf.py [--out build/gds/eucvec_buf.gds]
 """
 import argparse
 
-from prims import (BAR_GAP, Cell, Mos, hline, poly_contact_row, snap, stack, tap_strip, via1, via_array, vline,
-                   write)
+from prims import (BAR_GAP, Cell, Mos, centres, cut_column, hline, poly_contact_row, snap, stack, tap_strip, via1,
+                   via_array, vline, write)
 
 # ---- the sinks ------------------------------------------------------------------------------------
 # Each row: a dummy gate, 24 gates, a dummy gate, on one diffusion; drains on the even strips 2..24,
@@ -51,20 +51,6 @@ SPINE_W = 0.8
 # sinks' output lines over the top row, (bottom, top) above its diffusion's lower edge
 SINK_T = {"OUTN": (0.03, 0.63), "OUTP": (0.93, 1.53)}
 VSS_BAR = 1.2                  # the m1 VSS bars along the tap rows below and above the sinks
-
-
-def cut_column(c, layer, x, ys):
-    """cuts only (via1 0.15, via2 0.2) centred at x and each y: the metals are drawn by the caller."""
-    h = {"via1": 0.075, "via2": 0.1}[layer]
-    for y in ys:
-        x, y = snap(x), snap(y)
-        c.rect(layer, x - h, y - h, x + h, y + h)
-
-
-def centres(y0, y1, n, pitch):
-    """n cut centres at pitch about the middle of y0..y1, on the 5 nm grid."""
-    mid = snap((y0 + y1) / 2 - (n - 1) * pitch / 2)
-    return [round(mid + k * pitch, 3) for k in range(n)]
 
 
 def sink_array(c):

@@ -11,52 +11,7 @@ load units above the two devices, VDD on top. GC runs up the right edge to MCG's
 """
 import argparse
 
-import prims
-from prims import Cell, Mos, column, hline, mim, res_high_po, snap, tap_strip, via_array, vline, write
-
-
-# vias at snapped centres, so that every cut keeps its size on the 5 nm grid
-def via1(c, x, y, **kw):
-    prims.via1(c, snap(x), snap(y), **kw)
-
-
-def via2(c, x, y, **kw):
-    prims.via2(c, snap(x), snap(y), **kw)
-
-
-def via3(c, x, y):
-    prims.via3(c, snap(x), snap(y))
-
-# ---- a poly resistor at the kit's narrow widths ---------------------------------------------------
-# prims.res_high_po keeps its head slots 0.265 um from the poly's edge, which leaves no slot on a
-# 0.35 um strip. This one keeps 0.08 (the slot 0.19 wide, licon.1b; poly around it by 0.08) and
-# widens rpm to its least width (1.27 um, rpm.1a).
-
-
-def res_narrow(c, x0, y0, w, l, head=2.16):
-    """res_high_po of body w x l along y (w 0.35 or 0.69), poly from y0. Returns the m1 boxes of
-    the bottom and the top terminal."""
-    yb0, yb1 = y0 + head, y0 + head + l
-    y1 = yb1 + head
-    e = max(0.2, (1.27 - w) / 2)
-    c.rect("poly", x0, y0, x0 + w, y1)
-    c.rect("polyres", x0, yb0, x0 + w, yb1)
-    c.rect("rpm", x0 - e, y0 - 0.2, x0 + w + e, y1 + 0.2)
-    c.rect("psdm", x0 - 0.11, y0 - 0.11, x0 + w + 0.11, y1 + 0.11)
-    c.rect("npc", x0 - 0.095, y0 - 0.095, x0 + w + 0.095, y1 + 0.095)
-    boxes = []
-    for s0, s1, far in ((yb0 - 2.0, yb0, y0), (yb1, yb1 + 2.0, y1)):
-        for x in column(x0, x0 + w, 0.19, 0.52, 0.08):
-            c.rect("licon", x - 0.095, s0, x + 0.095, s1)
-        near = s1 + 0.08 if far < s0 else s0 - 0.08
-        c.rect("li", x0, min(near, far), x0 + w, max(near, far))
-        m0, m1 = (s0 - 0.06, s1 + 0.025) if far < s0 else (s0 - 0.025, s1 + 0.06)
-        for x in column(x0, x0 + w, 0.17, 0.19, 0.08):
-            for y in column(m0, m1, 0.17, 0.19, 0.06):
-                c.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        c.rect("m1", x0 + 0.02, m0, x0 + w - 0.02, m1)
-        boxes.append((x0 + 0.02, m0, x0 + w - 0.02, m1))
-    return boxes
+from prims import Cell, Mos, column, hline, mim, res_high_po, snap, tap_strip, via1, via2, via3, via_array, vline, write
 
 
 def mid(box):
@@ -321,7 +276,7 @@ def draw():
     c.cuts("XRS S via2", "via2", (x_rs - 0.7, y_rs - 0.5, x_rs + 0.7, y_rs + 0.5), 6, [("XRS", 1.0)])
     c.strap("XRS S tongue", "m3", x_rs, cc_m3[3] + 0.8, "x", rs_lo[2] - rs_lo[0] - 0.6, [("XRS", 1.0)])
     c.cuts("XRS VSS via1", "via1", (x_rsv - 0.7, y_rail - 0.5, x_rsv + 0.7, y_rail + 0.5), 12, [("XRS", 1.0)])
-    rb2_lo, rb2_hi = res_narrow(c, 84.5, 92.3, 0.35, 5)
+    rb2_lo, rb2_hi = res_high_po(c, 84.5, 92.3, 0.35, 5)
     x_b2 = mid(rb2_lo)[0]
     via1(c, x_b2, mcs.bar, m1=(0.31, 0.32), m2=(0.32, 0.3))
     hline(c, "m2", x_b2, x_g, mcs.bar, 0.3)
@@ -403,7 +358,7 @@ def draw():
                [("XMP1", 1.0), ("XMP2", 1.0)])
 
     # ---- XRDC (RFIN to VSS) at the left edge, XRB1 (VBIN to GC) at the right edge -------------------
-    rdc_lo, rdc_hi = res_narrow(c, -4.5, 43.3, 0.35, 20)
+    rdc_lo, rdc_hi = res_high_po(c, -4.5, 43.3, 0.35, 20)
     x_dc = mid(rdc_lo)[0]
     y_rf = (cc_m4[1] + cc_m4[3]) / 2
     via1(c, x_dc, y_rf, m1=(0.31, 0.32), m2=(0.32, 0.32))
@@ -413,7 +368,7 @@ def draw():
     y_dcv = mid(rdc_hi)[1]
     via1(c, x_dc, y_dcv, m1=(0.31, 0.32), m2=(0.32, 0.32))
     vline(c, "m2", x_dc, y_dcv, RAIL_VSS[1], 0.5)
-    rb1_lo, rb1_hi = res_narrow(c, 136.5, 44.0, 0.35, 2)
+    rb1_lo, rb1_hi = res_high_po(c, 136.5, 44.0, 0.35, 2)
     x_b1, y_b1 = mid(rb1_lo)
     via1(c, x_b1, y_b1, m1=(0.31, 0.32), m2=(0.32, 0.32))
     via2(c, x_b1, y_b1)

@@ -109,7 +109,9 @@ class Half:
 def via1(c, x, y, m1=(0.32, 0.32), m2=(0.32, 0.32)):
     """m1-m2 via at (x, y): a 0.15 cut, pads of m1 and m2 of (width, height) around it. Each metal
     covers the cut by 0.055 and by 0.085 on one of two adjacent sides (via.4a, via.5a, m2.4, m2.5):
-    (0.26, 0.32) on a vertical 0.26 um m1 strip, (0.32, 0.26) on a horizontal m2 line."""
+    (0.26, 0.32) on a vertical 0.26 um m1 strip, (0.32, 0.26) on a horizontal m2 line. Every via's
+    centre is put on the grid first, so that its cut keeps its size."""
+    x, y = snap(x), snap(y)
     c.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     c.rect("m1", x - m1[0] / 2, y - m1[1] / 2, x + m1[0] / 2, y + m1[1] / 2)
     c.rect("m2", x - m2[0] / 2, y - m2[1] / 2, x + m2[0] / 2, y + m2[1] / 2)
@@ -118,6 +120,7 @@ def via1(c, x, y, m1=(0.32, 0.32), m2=(0.32, 0.32)):
 def via2(c, x, y, m2=(0.37, 0.28), m3=(0.5, 0.5)):
     """m2-m3 via: a 0.2 cut; m2 covers it by 0.04, and by 0.085 along a horizontal line (0.37 x 0.28);
     m3 by 0.065 (0.5 square by default: m3's least area is 0.24 um2)."""
+    x, y = snap(x), snap(y)
     c.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     c.rect("m2", x - m2[0] / 2, y - m2[1] / 2, x + m2[0] / 2, y + m2[1] / 2)
     c.rect("m3", x - m3[0] / 2, y - m3[1] / 2, x + m3[0] / 2, y + m3[1] / 2)
@@ -125,6 +128,7 @@ def via2(c, x, y, m2=(0.37, 0.28), m3=(0.5, 0.5)):
 
 def via3(c, x, y):
     """m3-m4 via: 0.2 cut, m3 and m4 0.5 square."""
+    x, y = snap(x), snap(y)
     c.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     c.rect("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     c.rect("m4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -145,6 +149,20 @@ def stack(c, x, y, top):
         via2(c, x, y)
     if top >= 4:
         via3(c, x, y)
+
+
+def centres(y0, y1, n, pitch):
+    """n cut centres at pitch about the middle of y0..y1, on the grid."""
+    mid = snap((y0 + y1) / 2 - (n - 1) * pitch / 2)
+    return [round(mid + k * pitch, 3) for k in range(n)]
+
+
+def cut_column(c, layer, x, ys):
+    """cuts alone (via1 0.15, via2 0.2) centred at x and at each y; the caller draws the metals."""
+    h = {"via1": 0.075, "via2": 0.1}[layer]
+    for y in ys:
+        x, y = snap(x), snap(y)
+        c.rect(layer, x - h, y - h, x + h, y + h)
 
 
 def column(y0, y1, size, space, margin):
@@ -275,18 +293,22 @@ def tap_strip(c, x0, y0, x1, y1, kind="p", metal=True):
 
 def res_high_po(c, x0, y0, w, l, head=2.16):
     """res_high_po of body w x l along y, its poly from y0 (the body starts at y0 + head). Each head
-    holds 0.19 x 2.0 licon slots laid along the resistor from the body's edge, li, mcon and m1.
-    Returns the m1 boxes of the bottom and the top terminal."""
+    holds 0.19 x 2.0 licon slots laid along the resistor from the body's edge, li, mcon and m1: on
+    the wide strips the slots keep 0.265 um from the poly's edge, on the narrow ones (0.35, 0.69)
+    0.08 (licon.1b, poly around them by 0.08), where rpm also widens to its least width (1.27 um,
+    rpm.1a). Returns the m1 boxes of the bottom and the top terminal."""
     yb0, yb1 = y0 + head, y0 + head + l
     y1 = yb1 + head
+    edge = 0.265 if w > 1.0 else 0.08
+    e = max(0.2, (1.27 - w) / 2)
     c.rect("poly", x0, y0, x0 + w, y1)
     c.rect("polyres", x0, yb0, x0 + w, yb1)
-    c.rect("rpm", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y1 + 0.2)
+    c.rect("rpm", x0 - e, y0 - 0.2, x0 + w + e, y1 + 0.2)
     c.rect("psdm", x0 - 0.11, y0 - 0.11, x0 + w + 0.11, y1 + 0.11)
     c.rect("npc", x0 - 0.095, y0 - 0.095, x0 + w + 0.095, y1 + 0.095)
     boxes = []
     for s0, s1, far in ((yb0 - 2.0, yb0, y0), (yb1, yb1 + 2.0, y1)):
-        for x in column(x0, x0 + w, 0.19, 0.52, 0.265):
+        for x in column(x0, x0 + w, 0.19, 0.52, edge):
             c.rect("licon", x - 0.095, s0, x + 0.095, s1)
         near = s1 + 0.08 if far < s0 else s0 - 0.08          # li 0.08 past the slots toward the body
         c.rect("li", x0, min(near, far), x0 + w, max(near, far))
