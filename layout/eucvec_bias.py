@@ -13,8 +13,7 @@ reach; the two MIMs lie over the rows, their met3 plates on VSS.
 """
 import argparse
 
-from prims import res_high_po as prims_res
-from prims import (BAR_GAP, Cell, Mos, column, hline, mim, poly_contact_row, snap, stack, tap_strip,
+from prims import (BAR_GAP, Cell, Mos, column, hline, mim, poly_contact_row, res_high_po, snap, stack, tap_strip,
                    via1, via2, via3, via_array, vline, write)
 
 
@@ -325,35 +324,6 @@ def draw():
     for net in ("nsw", "ntl"):
         c.label("m2", net, min(bus_x[net]), bus_y[net])
     return c
-
-
-def res_high_po(c, x0, y0, w, l, head=2.16):
-    """prims.res_high_po, also at the kit's narrow widths (0.35, 0.69 um): there each head holds
-    one 0.19 x 2.0 licon slot in the middle, the poly around it by at least 0.08 (licon.8, 8a).
-    A generic primitive for prims.py. Returns the m1 boxes of the bottom and the top terminal."""
-    if w >= 1.0:
-        return prims_res(c, x0, y0, w, l, head)
-    yb0, yb1 = y0 + head, y0 + head + l
-    y1 = yb1 + head
-    c.rect("poly", x0, y0, x0 + w, y1)
-    c.rect("polyres", x0, yb0, x0 + w, yb1)
-    half = max(w / 2 + 0.2, 0.635)                 # rpm at least 1.27 um wide (rpm.1a)
-    c.rect("rpm", x0 + w / 2 - half, y0 - 0.2, x0 + w / 2 + half, y1 + 0.2)
-    c.rect("psdm", x0 - 0.11, y0 - 0.11, x0 + w + 0.11, y1 + 0.11)
-    c.rect("npc", x0 - 0.095, y0 - 0.095, x0 + w + 0.095, y1 + 0.095)
-    boxes = []
-    xm = x0 + w / 2
-    for s0, s1, far in ((yb0 - 2.0, yb0, y0), (yb1, yb1 + 2.0, y1)):
-        c.rect("licon", xm - 0.095, s0, xm + 0.095, s1)
-        near = s1 + 0.08 if far < s0 else s0 - 0.08
-        c.rect("li", x0, min(near, far), x0 + w, max(near, far))
-        m0, m1 = (s0 - 0.06, s1 + 0.025) if far < s0 else (s0 - 0.025, s1 + 0.06)
-        for x in column(x0, x0 + w, 0.17, 0.19, 0.08):
-            for y in column(m0, m1, 0.17, 0.19, 0.06):
-                c.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        c.rect("m1", x0 + 0.02, m0, x0 + w - 0.02, m1)
-        boxes.append((x0 + 0.02, m0, x0 + w - 0.02, m1))
-    return boxes
 
 
 def runs(ks):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from meas import MeasureError
+from meas import MeasureError, ngspice
 from model import bench, fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,8 +20,10 @@ UNIT = 12.75e-6
 KNOWN = {
     **{f"wi{b}": UNIT * 2 ** b * (1 + 0.01 * b) for b in range(7)},
     **{f"wq{b}": UNIT * 2 ** b * (1 - 0.005 * b) for b in range(7)},
-    "gir1": 5.7e-3, "gir2": -4.0e-3, "gir3": 1.8e-3, "gir4": -3.7e-4, "gii1": -3.9e-5, "gii2": 1.8e-5,
-    "gqr1": 5.5e-3, "gqr2": -3.8e-3, "gqr3": 1.7e-3, "gqr4": -3.5e-4, "gqi1": -3.0e-5, "gqi2": 1.0e-5,
+    "gipr1": 5.7e-3, "gipr2": -4.0e-3, "gipr3": 1.8e-3, "gipr4": -3.7e-4, "gipi1": -3.9e-5, "gipi2": 1.8e-5,
+    "ginr1": 5.8e-3, "ginr2": -4.2e-3, "ginr3": 1.9e-3, "ginr4": -3.9e-4, "gini1": -3.5e-5, "gini2": 1.5e-5,
+    "gqpr1": 5.5e-3, "gqpr2": -3.8e-3, "gqpr3": 1.7e-3, "gqpr4": -3.5e-4, "gqpi1": -3.0e-5, "gqpi2": 1.0e-5,
+    "gqnr1": 5.4e-3, "gqnr2": -3.6e-3, "gqnr3": 1.6e-3, "gqnr4": -3.3e-4, "gqni1": -2.5e-5, "gqni2": 0.8e-5,
     "ai0r": -0.2, "ai0i": -0.0002, "ai1r": -0.058, "ai1i": 0.015, "ai2r": -0.057, "ai2i": 0.018,
     "aq0r": 0.08, "aq0i": 0.197, "aq1r": -0.033, "aq1i": 0.059, "aq2r": -0.032, "aq2i": 0.059,
     "g0": 8.0e-4, "g1": 3.9e-4, "g2": -7.0e-5, "c0": 7.0e-14, "c1": -2.0e-15, "c2": 4.0e-16,
@@ -54,7 +56,8 @@ def known_records(params=KNOWN):
         basis = (1, xi + xq, xi * xi + xq * xq)
         y = sum(params[f"g{n}"] * basis[n] for n in range(3)) + 1j * fit.W0 * sum(params[f"c{n}"] * basis[n] for n in range(3))
         zc = 1 / y
-        gi, gq = fit.pair_gm(params, "i", ii), fit.pair_gm(params, "q", iq)
+        gi, gq = fit.pair_gm(params, "ip", ii), fit.pair_gm(params, "qp", iq)
+        gin, gqn = fit.pair_gm(params, "in", ii), fit.pair_gm(params, "qn", iq)
         h = fit.predict(params, ci, cq, (1, 0, 1, 0) if k < 16 else (0, 1, 1, 0))
         ivdd = params["ivdd"] + (full_i - ii) + (full_q - iq)
         lines.append(f"op {k} {params['vocm']!r} {ivdd!r} {params['vref']!r} {params['iref0']!r}")
@@ -64,6 +67,8 @@ def known_records(params=KNOWN):
         # two injections with unequal gate voltages
         for inj, (a, b) in (("i", (600 - 1300j, -10 + 90j)), ("q", (-9 + 88j, 460 - 1340j))):
             lines.append(f"gm {k} {inj} {c(a)} {c(b)} {c(gi * a + gq * b)}")
+            # quadrant 2: the I- and Q- pairs, whose current leaves the outputs the other way
+            lines.append(f"gmn {k} {inj} {c(a)} {c(b)} {c(-(gin * a + gqn * b))}")
     lines.append("end")
     return "\n".join(lines) + "\n"
 
@@ -93,7 +98,7 @@ def test_axis_gm_solves_both_axes():
     assert fit.axis_gm(record2)[0] == pytest.approx(gi, rel=1e-9)
 
 
-@pytest.mark.parametrize("change", ["no end", "garbled", "missing state", "missing bit", "nan"])
+@pytest.mark.parametrize("change", ["no end", "garbled", "missing state", "missing bit", "nan", "missing quadrant 2"])
 def test_a_short_or_garbled_params_file_fails(tmp_path, change):
     text = known_records()
     if change == "no end":
@@ -102,6 +107,8 @@ def test_a_short_or_garbled_params_file_fails(tmp_path, change):
         text = text.replace("zpin 3 ", "zpin 3 x")
     elif change == "missing state":
         text = "\n".join(line for line in text.split("\n") if not line.startswith("zout 16 "))
+    elif change == "missing quadrant 2":
+        text = "\n".join(line for line in text.split("\n") if not line.startswith("gmn 7 q "))
     elif change == "missing bit":
         text = "\n".join(line for line in text.split("\n") if not line.startswith("dac q 5 "))
     else:
@@ -160,11 +167,11 @@ def test_tau_is_solved_from_two_trials():
 def test_the_deck_swaps_only_the_top(tmp_path):
     template = tmp_path / "t.sp"
     template.write_text("title\n* note\n.include $ROOT/spice/eucvec.spice\nvs a 0 1\n.end\n")
-    text = bench.deck(template, [".include model.spice"], ROOT)
+    text = ngspice.deck(template, [".include model.spice"], ROOT)
     assert text.split("\n")[:4] == ["title", ".include model.spice", "* note", "vs a 0 1"]
     template.write_text("title\nvs a 0 1\n.end\n")
     with pytest.raises(MeasureError):
-        bench.deck(template, [".include model.spice"], ROOT)
+        ngspice.deck(template, [".include model.spice"], ROOT)
 
 
 def test_the_verilog_a_model_follows_the_fit_equations(tmp_path):
@@ -174,7 +181,7 @@ def test_the_verilog_a_model_follows_the_fit_equations(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on this machine"
     (tmp_path / "eucvec_model.spice").write_text(bench.card(KNOWN, 0.3e-9, "test"))
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
-    bench.run(tmp_path, "states", bench.deck(ROOT / "model/decks/states.sp",
+    ngspice.run(tmp_path, "states", ngspice.deck(ROOT / "model/decks/states.sp",
                                              bench.model_top(env, ROOT, tmp_path / "eucvec_model.spice"), ROOT))
     phases, gains = bench.states(tmp_path)
     vectors = [line.split(",") for line in (ROOT / "benches/eucvec_vectors.csv").read_text().split("\n")
@@ -190,9 +197,9 @@ def test_the_verilog_a_model_follows_the_fit_equations(tmp_path):
 def test_an_included_project_file_gets_the_root(tmp_path):
     """ngspice reads $ROOT in an included file as it stands: the bench inlines such files."""
     inner = ROOT / "benches" / "eucvec_dec_cosim.inc"
-    text = bench.inline(".include $ROOT/benches/eucvec_dec_cosim.inc", ROOT)
+    text = ngspice.inline(".include $ROOT/benches/eucvec_dec_cosim.inc", ROOT)
     assert "$ROOT" not in text and str(ROOT / "build/dec.vvp") in text
     assert len(text.split("\n")) == len(inner.read_text().split("\n"))
-    assert bench.inline(".include /elsewhere/x.lib", ROOT) == ".include /elsewhere/x.lib"
+    assert ngspice.inline(".include /elsewhere/x.lib", ROOT) == ".include /elsewhere/x.lib"
     with pytest.raises(MeasureError):
-        bench.inline(f".include {ROOT}/benches/absent.inc", ROOT)
+        ngspice.inline(f".include {ROOT}/benches/absent.inc", ROOT)
