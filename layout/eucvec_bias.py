@@ -267,9 +267,10 @@ def draw():
     to_column(c, "pb", xg, mp.bar_yc)
     # VDD: the n tap's m1 to the VDD column
     y_vdd = y_ntap + 0.145
-    hline(c, "m1", col("VDD") - 0.2, mp.x1, y_vdd, 0.26)
+    hline(c, "m1", col("VDD") - 0.2, x0 + 0.2, y_vdd, 0.4)
+    hline(c, "m1", x0, mp.x1, y_vdd, 0.26)
     pmos = [("XMP1", 1.0), ("XMP2", 1.0), ("XMP3", 1.0), ("XMP4", 1.0)]
-    c.strap("vdd_ntap", "m1", (col("VDD") + x0) / 2, y_vdd, "y", 0.26, pmos)
+    c.strap("vdd_ntap", "m1", (col("VDD") + x0) / 2, y_vdd, "y", 0.4, pmos)
     supply_stack(c, "VDD", y_vdd, "vdd_ntap", pmos)
     y_top = y_ntap + 0.29 + 0.4
 
@@ -277,9 +278,10 @@ def draw():
     row_of = [["XMB0", "XMN1", "XMS1", "XMS0"], ["XMB0", "XMN1", "XMS1", "XMS0", "XMC1", "XMF", "XMV1", "XML1"],
               ["XMC1", "XMF", "XMV1", "XML1", "XMK"], ["XMK"]]
     for (yt, xa, xb), insts in zip(taps, row_of):
-        hline(c, "m1", col("VSS") - 0.2, xb, yt, 0.26)
+        hline(c, "m1", col("VSS") - 0.2, xa + 0.2, yt, 0.4)
+        hline(c, "m1", xa, xb, yt, 0.26)
         carries = [(i, 1.0) for i in insts]
-        c.strap(f"vss_tap_{yt:.2f}", "m1", (col("VSS") + xa) / 2, yt, "y", 0.26, carries)
+        c.strap(f"vss_tap_{yt:.2f}", "m1", (col("VSS") + xa) / 2, yt, "y", 0.4, carries)
         supply_stack(c, "VSS", yt, f"vss_{yt:.2f}", carries)
 
     # -- the channel's columns, over the whole height, each listed with all that it may carry
@@ -372,12 +374,13 @@ def res_link(c, box, net, carries=None):
 
 
 def supply_stack(c, net, y, name, carries):
-    """an m1 supply line's end on the net's column: two via1 and two via2 cuts"""
+    """an m1 supply line's end on the net's column: four via1 cuts (2 x 2) and two via2 cuts, no
+    taller than the column's other landings"""
     xc = col(net)
-    via_array(c, "via1", xc, y, 1, 2)
+    via_array(c, "via1", xc, y, 2, 2)
     via_array(c, "via2", xc, y, 1, 2)
-    box = (xc - 0.2, y - 0.4, xc + 0.2, y + 0.4)
-    c.cuts(f"{name}_via1", "via1", box, 2, carries)
+    box = (xc - 0.35, y - 0.35, xc + 0.35, y + 0.35)
+    c.cuts(f"{name}_via1", "via1", box, 4, carries)
     c.cuts(f"{name}_via2", "via2", box, 2, carries)
 
 
