@@ -1,12 +1,13 @@
-"""Wiring capacitance of the drawn core, from its extracted netlist.
+"""Wiring capacitance of a drawn leaf (the core, the PPF), from its extracted netlist.
 
 The extracted netlist gives each wire's capacitance to every other net it couples to. The figures:
-  cap_<net>_ff               total wiring capacitance of IP, IM, QP, QM, OUTP, OUTN, dac_i, dac_q
+  cap_<net>_ff               total wiring capacitance of each net of --nets (the core's default:
+                             IP, IM, QP, QM, OUTP, OUTN, dac_i, dac_q)
   input_cap_spread_pct       (largest - smallest) / smallest of the four inputs' totals, in %
   iq_coupling_imbalance_ff   |C(IM,QP) + C(IP,QM) - C(IP,QP) - C(IM,QM)|: the part of the coupling
                              between the axes that does not cancel between the two phases of each
 
-usage: python3 -m meas.coupling NETLIST [--cell eucvec_vm]
+usage: python3 -m meas.coupling NETLIST [--cell eucvec_vm] [--nets IP,IM,QP,QM,...]
 """
 import argparse
 import re
@@ -55,16 +56,18 @@ def read_caps(lines, cell):
     return dict(caps)
 
 
-def figures(caps):
+def figures(caps, nets=NETS):
+    if not set(INPUTS) <= set(nets):
+        raise MeasureError(f"the nets must include {', '.join(INPUTS)}")
     total = defaultdict(float)
     for (a, b), c in caps.items():
         total[a] += c
         total[b] += c
-    missing = [n for n in NETS if total.get(n, 0.0) <= 0.0]
+    missing = [n for n in nets if total.get(n, 0.0) <= 0.0]
     if missing:
         raise MeasureError(f"no wiring capacitance on {', '.join(missing)}")
     pair = lambda a, b: caps.get(tuple(sorted((a, b))), 0.0)
-    out = {f"cap_{n}_ff": total[n] for n in NETS}
+    out = {f"cap_{n}_ff": total[n] for n in nets}
     ins = [total[n] for n in INPUTS]
     out["input_cap_spread_pct"] = (max(ins) - min(ins)) / min(ins) * 100
     out["iq_coupling_imbalance_ff"] = abs(pair("IM", "QP") + pair("IP", "QM") - pair("IP", "QP") - pair("IM", "QM"))
@@ -75,13 +78,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("netlist")
     parser.add_argument("--cell", default="eucvec_vm")
+    parser.add_argument("--nets", default=",".join(NETS), help="comma-separated; must include IP, IM, QP, QM")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist) as f:
             caps = read_caps(f, args.cell)
     except OSError as error:
         raise MeasureError(f"{args.netlist}: {error.strerror}") from None
-    for name, value in figures(caps).items():
+    for name, value in figures(caps, [n for n in args.nets.split(",") if n]).items():
         emit(name, value)
 
 

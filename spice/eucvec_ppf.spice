@@ -1,8 +1,9 @@
 * eucvec_ppf: two-stage staggered RC polyphase filter, I and Q from the s2d (Q leads I by 90 deg)
 .subckt eucvec_ppf INP INN IP IM QP QM VBCORE VSS
-* --- XCA, XCB: 45x45 um MIM couplers, 4.1 pF: 39 ohm at 1 GHz against the ~270 ohm input a side
-XCA INP A sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XCB INN B sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* --- XCA, XCB: MIM couplers of 45x45 um's area, 4.1 pF: 39 ohm at 1 GHz against the ~270 ohm input
+*     a side; drawn 38 x 53.29 um, since capm may not exceed 40 um on both sides (capm.6)
+XCA INP A sky130_fd_pr__cap_mim_m3_1 w=38 l=53.29
+XCB INN B sky130_fd_pr__cap_mim_m3_1 w=38 l=53.29
 * --- XRBA, XRBB: A and B, so every output, at VBCORE (the core's gate level) through 11 kohm; no DC
 XRBA VBCORE A VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XRBB VBCORE B VSS sky130_fd_pr__res_high_po w=0.35 l=10
