@@ -37,7 +37,7 @@ IN_BUS = ["VSS", "A", "B", "VSS"]
 S_BUS = ["VSS", "S0", "S2", "VSS", "S1", "S3", "VSS"]
 OUT_BUS = ["VSS", "QM", "QP", "VSS", "IM", "IP", "VSS"]     # the core's order at its left edge
 BUS_PITCH, BUS_W = 1.2, 0.2                                  # 1 um apart: partners couple half as much as at 0.32 um
-STUB_W = {"m1": 0.4, "m3": 0.5, "m4": 0.4}
+STUB_W = {"m1": 0.4, "m3": 0.5, "m4": 0.3}
 PAST = 0.3                 # a stub runs this far past the last line that it crosses
 CLEAR = 1.5                # stub ends to the next row (capm keeps 1.34 um from unrelated met3)
 
@@ -45,7 +45,7 @@ CLEAR = 1.5                # stub ends to the next row (capm keeps 1.34 um from 
 R_PITCH = 3.65             # strips 0.8 um apart, as the core's loads
 MIM_GAP = 3.5              # capm to capm, a VSS met3 shield in the middle (1.5 um from each capm)
 SHIELD_W = 0.5
-MIM_CUTS = 6               # via3 cuts on each small MIM's top-plate strap (design review E3)
+MIM_CUTS = 4               # via3 cuts on each small MIM's top-plate strap (design review E3)
 X_SPINE = 0.4              # the VSS spine (met1 on a substrate tap) at the left edge
 X_LINE0 = 0.2              # every bus line starts here, over the spine
 X_BIAS = (1.6, 3.1)        # XRBA, XRBB
@@ -80,12 +80,35 @@ def res_narrow(c, x0, y0, w, l, head=HEAD):
     return boxes
 
 
+def mim_edge(c, x0, y0, w, l, cuts):
+    """cap_mim_m3_1 of w x l, capm's lower left corner at (x0, y0), as prims.mim with a count of
+    cuts, but with its row of via3 cuts along the lower edge of capm (0.14 inside it) rather than
+    across the middle: the met4 strap and the stub that leaves it downward then lie over the plate
+    only along that edge. Returns the met3 box and the met4 strap's box."""
+    x1, y1 = x0 + w, y0 + l
+    c.rect("capm", x0, y0, x1, y1)
+    m3 = (x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+    c.rect("m3", *m3)
+    xs = column(x0, x1, 0.2, 0.2, 0.14)
+    if not 1 <= cuts <= len(xs):
+        raise ValueError(f"{cuts} cuts do not fit a {w} um MIM's row")
+    k = (len(xs) - cuts) // 2
+    xs = xs[k:k + cuts]
+    y = y0 + 0.14 + 0.1
+    for x in xs:
+        c.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    m4 = (min(xs) - 0.165, y - 0.165, max(xs) + 0.165, y + 0.165)
+    c.rect("m4", *m4)
+    return m3, m4
+
+
 def ppf_mim(c, x0, y0, size, cuts=MIM_CUTS):
     """A square cap_mim_m3_1 of the filter, capm's lower left corner at (x0, y0): the met3 bottom
-    plate around it, one row of `cuts` via3 cuts across its middle under a narrow met4 strap, and
-    the top plate's met4 stub from the strap's middle straight down past the plate (to y0 - 1.0;
-    the caller runs it on to its bus). Returns the stub's x, the strap's y, and the met3 box."""
-    m3, m4 = mim(c, x0, y0, size, size, cuts=cuts)
+    plate around it, one row of `cuts` via3 cuts along capm's lower edge under a narrow met4 strap
+    (mim_edge), and the top plate's met4 stub from the strap's middle straight down past the plate
+    (to y0 - 1.0; the caller runs it on to its bus). Returns the stub's x, the strap's y, and the
+    met3 box."""
+    m3, m4 = mim_edge(c, x0, y0, size, size, cuts)
     xs = snap((m4[0] + m4[2]) / 2)
     ys = snap((m4[1] + m4[3]) / 2)
     vline(c, "m4", xs, y0 - 1.0, ys, STUB_W["m4"])

@@ -79,3 +79,24 @@ def test_missing_file_exits_nonzero(tmp_path):
     with pytest.raises(SystemExit) as raised:
         main_guard(lambda: coupling.main([str(tmp_path / "none.spice")]))
     assert raised.value.code not in (0, None)
+
+
+PPF = {("IP", "VSS"): 12.0, ("IM", "VSS"): 12.0, ("QP", "VSS"): 12.0, ("QM", "VSS"): 12.0,
+       ("VSS", "s0"): 20.0, ("VSS", "s1"): 20.0, ("VSS", "s2"): 20.0, ("VSS", "s3"): 20.0}
+PPF_NETS = ["IP", "IM", "QP", "QM", "s0", "s1", "s2", "s3"]
+
+
+def test_the_ppf_nets_and_cell():
+    caps = coupling.read_caps(netlist({**PPF, ("IP", "QP"): 0.4, ("IM", "s1"): 1.0}, cell="eucvec_ppf"), "eucvec_ppf")
+    f = coupling.figures(caps, PPF_NETS)
+    assert f["cap_IM_ff"] == pytest.approx(13.0) and f["cap_s1_ff"] == pytest.approx(21.0)
+    assert f["iq_coupling_imbalance_ff"] == pytest.approx(0.4)
+    assert "cap_OUTP_ff" not in f
+
+
+def test_net_lists_without_the_four_inputs_or_with_an_absent_net_fail():
+    caps = coupling.read_caps(netlist(PPF, cell="eucvec_ppf"), "eucvec_ppf")
+    with pytest.raises(MeasureError):
+        coupling.figures(caps, ["IP", "IM", "QP"])
+    with pytest.raises(MeasureError):
+        coupling.figures(caps, PPF_NETS + ["s4"])

@@ -42,3 +42,18 @@ def test_numbers_with_spice_suffixes():
     assert mp.number("2u") == pytest.approx(2e-6)
     with pytest.raises(ValueError):
         mp.number("two")
+
+
+def test_a_leaf_without_transistors_is_copied_and_one_without_devices_fails(tmp_path, monkeypatch, capsys):
+    source, target = tmp_path / "ppf.spice", tmp_path / "out" / "ppf.spice"
+    lines = [".subckt ppf A B VSS", "X0 A B VSS sky130_fd_pr__res_high_po_2p85 l=7.7",
+             "X1 A B sky130_fd_pr__cap_mim_m3_1 l=8.02 w=8.02", "Cw0 A VSS 1e-15", ".ends ppf"]
+    source.write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr("sys.argv", ["merge_parallel.py", str(source), str(target)])
+    mp.main()
+    assert target.read_text().split("\n")[1:-1] == lines
+    source.write_text(".subckt ppf A B VSS\nCw0 A VSS 1e-15\n.ends ppf\n")
+    target.unlink()
+    with pytest.raises(SystemExit) as raised:
+        mp.main()
+    assert raised.value.code not in (0, None) and not target.exists()
