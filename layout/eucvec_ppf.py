@@ -9,7 +9,11 @@ IM IP VSS). Every bus line of a bus spans the same length, each net's differenti
 side and VSS on the other; every device reaches its bus by a vertical stub that crosses all the
 bus's lines, with a via on its own line only. So each net of a bus has the same wire, crosses the
 same stubs of every other net, and the rotation (output n takes C from n - 1, phase 3's C feeding
-phase 0) has no long wrap-round wire.
+phase 0) has no long wrap-round wire. Each active resistor strip has a dummy strip on both sides
+and each small MIM a VSS shield on both sides, so no phase sits beside another phase's device.
+
+The PPF carries no DC current (the core's gates draw none through the bias resistors), so it lists
+no DC straps for the current-density check.
 
 usage: eucvec_ppf.py [--out build/gds/eucvec_ppf.gds]
 """
@@ -47,7 +51,7 @@ MIM_GAP = 3.5              # capm to capm, a VSS met3 shield in the middle (1.5 
 SHIELD_W = 0.5
 MIM_CUTS = 4               # via3 cuts on each small MIM's top-plate strap (design review E3)
 X_SPINE = 0.4              # the VSS spine (met1 on a substrate tap) at the left edge
-X_LINE0 = 0.2              # every bus line starts here, over the spine
+X_LINE0 = 0.2              # the input bus's lines start here, over the spine
 X_BIAS = (1.6, 3.1)        # XRBA, XRBB
 X_R1, X_C1 = 5.5, 41.5     # the stage-1 groups' left edges
 X_C2, X_R2 = 8.0, 50.0     # the stage-2 groups' left edges
@@ -212,8 +216,8 @@ def draw():
     for k, n in enumerate(ORDER):
         c2[n] = ppf_mim(c, X_C2 + k * (C2 + MIM_GAP), y_c2, C2)
     y_o = y_r2 + row2_h + 0.2 + CLEAR + PAST + BUS_W / 2
-    # ---- the buses: every line of a bus from the spine to the bus's last stub (the outputs on to
-    # the right edge)
+    # ---- the buses: every line of a bus over all of its stubs and shields (the input bus from the
+    # spine, the outputs on to the right edge)
     sh1 = shields(X_C1, C1)
     sh2 = shields(X_C2, C2)
     xs_s = sh1 + sh2 + [r[0] for r in r1.values()] + [r[0] for r in r2.values()]
@@ -262,7 +266,8 @@ def draw():
         via1(c, (hi[0] + hi[2]) / 2, y_vb, m1=(0.31, 0.32), m2=(0.32, 0.26))
     hline(c, "m2", X_LINE0, (bias["B"][1][0] + bias["B"][1][2]) / 2 + 0.16, y_vb, 0.26)
     c.label("m2", "VBCORE", X_LINE0 + 0.1, y_vb)
-    # ---- VSS: a substrate tap under a met1 spine up the left edge, joining every bus's VSS lines
+    # ---- VSS: a substrate tap under a met1 spine at the input bus's left end; the dummy strips'
+    # stubs and the MIM shields join every bus's VSS lines to it
     y_lo, y_hi = min(ins["VSS"]) - 0.5, max(ins["VSS"]) + 0.5
     tap_strip(c, X_SPINE - 0.205, y_lo, X_SPINE + 0.205, y_hi)
     vline(c, "m1", X_SPINE, y_lo, y_hi, 0.5)
