@@ -2,9 +2,10 @@
 
 A command bench with cell eucvec_ppf: at the corner, benches/ppf_iq.sp runs twice on the whole
 circuit, each in its own process and folder, alike but for the PPF: once with its extracted netlist
-($SIGNOFF_NETLIST), once with its schematic (spice/eucvec_ppf.spice). The other leaves are those of
-signoff/eucvec.toml: bias, s2d and buffer schematic, the core extracted (build/pex/eucvec_vm.spice,
-made by make layout), so the PPF sees the core's gates as drawn and the s2d's output as its source.
+($SIGNOFF_NETLIST), once with its schematic (spice/eucvec_ppf.spice). The other leaves are those that
+signoff/eucvec.toml simulates: a leaf with a [[cell]] extracted netlist there (made by make layout)
+as that netlist, any other as its schematic, so that the PPF sees the core's gates as drawn and the
+s2d's output as its source.
 In each of the states 1..15 (both axes on, as the decoder sets them) the ratio r = vQ / vI of the
 differential voltages at the core's gates is taken; a perfect PPF gives r = j. Prints:
   iq_phase_err_deg   |arg r - 90 deg| of the mean ratio over the states, extracted PPF
@@ -19,15 +20,30 @@ usage: python3 -m meas.ppf_budget   (from the project's root, under signoff)
 """
 import cmath
 import math
-import os
+import tomllib
 from pathlib import Path
 
-from . import MeasureError, emit, main_guard, read_table
+from . import MeasureError, emit, main_guard, read_table, read_text
 
 STATES = list(range(1, 16))
 COLUMNS = ["k", "vi_re", "vi_im", "vq_re", "vq_im"]
-LEAVES = ["spice/eucvec_bias.spice", "spice/eucvec_s2d.spice", "build/pex/eucvec_vm.spice",
-          "spice/eucvec_buf.spice"]
+CONFIG = "signoff/eucvec.toml"
+LEAF = "eucvec_ppf"
+
+
+def leaves(config_text):
+    """The netlist files of the whole circuit's leaves but the PPF, as signoff/eucvec.toml gives
+    them: each [[cell]]'s extracted netlist, else the schematic by [library]'s pattern."""
+    try:
+        config = tomllib.loads(config_text)
+        library = config["library"]
+        cells, pattern = library["cells"], library["schematic"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise MeasureError(f"{CONFIG}: no [library] cells and schematic ({error})") from None
+    if LEAF not in cells:
+        raise MeasureError(f"{CONFIG}: {LEAF} is not among its cells")
+    extracted = {c.get("name"): c.get("extracted") for c in config.get("cell", []) if c.get("extracted")}
+    return [extracted.get(cell) or pattern.replace("{cell}", cell) for cell in cells if cell != LEAF]
 
 
 def ratios(rows):
@@ -64,24 +80,21 @@ def figures(extracted, schematic):
 
 
 def main():
-    from model.bench import deck, run
+    from .ngspice import deck, environment, run
 
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"not set: {' '.join(missing)} (the bench runs under signoff)")
+    env = environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     root = Path.cwd()
-    out = Path(os.environ["SIGNOFF_DIR"])
-    leaves = []
-    for leaf in LEAVES:
+    out = Path(env["SIGNOFF_DIR"])
+    includes = []
+    for leaf in leaves(read_text(root / CONFIG)):
         if not (root / leaf).exists():
             raise MeasureError(f"{leaf} is missing (make build)")
-        leaves.append(f".include {root / leaf}")
+        includes.append(f".include {root / leaf}")
     results = {}
-    for name, ppf in (("extracted", os.environ["SIGNOFF_NETLIST"]), ("schematic", str(root / "spice/eucvec_ppf.spice"))):
+    for name, ppf in (("extracted", env["SIGNOFF_NETLIST"]), ("schematic", str(root / "spice/eucvec_ppf.spice"))):
         if not Path(ppf).exists():
             raise MeasureError(f"{ppf} is missing")
-        top = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {ppf}"] + leaves + \
+        top = [f".include {env['SIGNOFF_HEADER']}", f".include {ppf}"] + includes + \
               [f".include {root}/spice/eucvec.spice"]
         run(out / name, "ppf_iq", deck(root / "benches/ppf_iq.sp", top, root))
         results[name] = ratios(read_table(out / name / "ppf_iq.txt", COLUMNS, rows=len(STATES)))

@@ -95,3 +95,28 @@ def test_a_missing_netlist_fails(monkeypatch, tmp_path):
     with pytest.raises(SystemExit) as raised:
         main_guard(pb.main)
     assert raised.value.code not in (0, None)
+
+
+CONFIG = '''
+[library]
+cells = ["eucvec_bias", "eucvec_s2d", "eucvec_ppf", "eucvec_vm"]
+schematic = "spice/{cell}.spice"
+[[cell]]
+name = "eucvec_vm"
+layout = "build/gds/eucvec_vm.gds"
+extracted = "build/pex/eucvec_vm.spice"
+[[cell]]
+name = "eucvec_ppf"
+extracted = "build/pex/eucvec_ppf.spice"
+'''
+
+
+def test_the_other_leaves_as_the_whole_circuit_simulates_them():
+    assert pb.leaves(CONFIG) == ["spice/eucvec_bias.spice", "spice/eucvec_s2d.spice", "build/pex/eucvec_vm.spice"]
+
+
+@pytest.mark.parametrize("text", ["[library\ncells = 1", "[library]\nschematic = \"x\"\n",
+                                  CONFIG.replace('"eucvec_ppf", ', "")])
+def test_a_garbled_configuration_or_one_without_the_ppf_fails(text):
+    with pytest.raises(MeasureError):
+        pb.leaves(text)
