@@ -59,31 +59,6 @@ X_CX = (1.5, 42.5)         # the couplers' capm
 X_EDGE = 88.0              # the right edge, where the outputs leave
 
 
-def res_narrow(c, x0, y0, w, l, head=HEAD):
-    """res_high_po of a width that holds one contact slot (0.35 um): as prims.res_high_po, with
-    one 0.19 x 2.0 slot in the middle of each head and rpm at least 1.27 wide (rpm.1a).
-    Returns the met1 boxes of the bottom and the top terminal."""
-    yb0, yb1 = y0 + head, y0 + head + l
-    y1 = yb1 + head
-    xm = x0 + w / 2
-    c.rect("poly", x0, y0, x0 + w, y1)
-    c.rect("polyres", x0, yb0, x0 + w, yb1)
-    c.rect("rpm", min(x0 - 0.2, xm - 0.64), y0 - 0.2, max(x0 + w + 0.2, xm + 0.64), y1 + 0.2)
-    c.rect("psdm", x0 - 0.11, y0 - 0.11, x0 + w + 0.11, y1 + 0.11)
-    c.rect("npc", x0 - 0.095, y0 - 0.095, x0 + w + 0.095, y1 + 0.095)
-    boxes = []
-    for s0, s1, far in ((yb0 - 2.0, yb0, y0), (yb1, yb1 + 2.0, y1)):
-        c.rect("licon", xm - 0.095, s0, xm + 0.095, s1)
-        near = s1 + 0.08 if far < s0 else s0 - 0.08
-        c.rect("li", x0, min(near, far), x0 + w, max(near, far))
-        m0, m1 = (s0 - 0.06, s1 + 0.025) if far < s0 else (s0 - 0.025, s1 + 0.06)
-        for y in column(m0, m1, 0.17, 0.19, 0.06):
-            c.rect("mcon", xm - 0.085, y - 0.085, xm + 0.085, y + 0.085)
-        c.rect("m1", x0 + 0.02, m0, x0 + w - 0.02, m1)
-        boxes.append((x0 + 0.02, m0, x0 + w - 0.02, m1))
-    return boxes
-
-
 def mim_edge(c, x0, y0, w, l, cuts):
     """cap_mim_m3_1 of w x l, capm's lower left corner at (x0, y0), as prims.mim with a count of
     cuts, but with its row of via3 cuts along the lower edge of capm (0.14 inside it) rather than
@@ -198,7 +173,7 @@ def draw():
     # ---- stage 1's row: bias resistors, R1 group, C1 group
     y_r1 = y_in + (len(IN_BUS) - 1) * BUS_PITCH + BUS_W / 2 + PAST + CLEAR + 0.2
     row1_h = RB_L + 2 * HEAD
-    bias = {name: res_narrow(c, x, y_r1, RB_W, RB_L) for name, x in zip(("A", "B"), X_BIAS)}
+    bias = {name: res_high_po(c, x, y_r1, RB_W, RB_L) for name, x in zip(("A", "B"), X_BIAS)}
     xm = [x + RB_W / 2 for x in X_BIAS]                  # one rpm over both (rpm.2: 0.84 um apart)
     c.rect("rpm", xm[0] - 0.64, y_r1 - 0.2, xm[1] + 0.64, y_r1 + RB_L + 2 * HEAD + 0.2)
     r1 = res_group(c, X_R1, y_r1, R1_L)
