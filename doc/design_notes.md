@@ -308,65 +308,48 @@ eucvec_bias takes the bench's 100 uA IREF and makes four levels with no loop and
 VBN for every NMOS tail and sink, VCAS for the DAC cascodes, VBIN for the s2d's common-gate
 device, and VBCORE for the core's gates (through the PPF's bias resistors). Each level is a
 replica: a mirror copy of the reference flows into a device at the density of the device that the
-level biases, standing on a poly resistor or a device that reproduces what lies below it. The
-block draws about 0.37 mA from the supply, IREF included (budget 0.4 mA).
+level biases, standing on a device (or, for VBIN, a poly resistor) that reproduces what lies below
+it. The block draws 0.346 to 0.364 mA from the supply, IREF included (budget 0.4 mA; the bias
+alone, extracted, `signoff run signoff/eucvec_bias.toml`).
 
 | branch | devices | current | what sets the level |
 |---|---|---|---|
-| VBN | XMB0, nfet_01v8 8 x 1.5625/0.5 (12.5 um), diode | 100 uA (IREF), 8 uA/um | gm/ID table nfet_01v8 L 0.5, Vsb 0: gm/ID 10 at 8.7 uA/um, Vgs 0.80 V |
-| VBN filter | XRBN res_high_po 0.35/8 (about 9 kohm), XCBN MIM 22 x 22 um (about 1 pF) | none | pole near 18 MHz; it feeds gates only, so it drops no DC |
-| PMOS reference | XMN1 (as XMB0) into XMP1, pfet_01v8 32 x 5/0.5 (160 um), diode | 100 uA, 0.63 uA/um | gm/ID table pfet_01v8 L 0.5: gm/ID 12.4 at 1.2 uA/um, Vdsat 0.136 V (lower still at 0.63 uA/um) |
-| VCAS | XMP2 (8 fingers) into XMC1, nfet_01v8 4/0.15, diode, on XRCS res_high_po 0.69/31.6 (about 15 kohm) | 25 uA, 6.25 uA/um | XMC1 runs at the DAC cascode's density (its 2 um at 12.5 uA), so the DAC unit's Vds = VCAS - Vgs(cascode) = 25 uA x R, about 0.36 V |
-| VBIN | XMP3 (8 fingers) into XMV1, nfet_01v8 3.125/0.15, diode, on XRVT res_high_po 0.69/29.7 (about 14.5 kohm) | 25 uA, 8 uA/um | gm/ID table nfet_01v8 L 0.15, Vsb 0.3: gm/ID 15 at 8.1 uA/um, Vgs 0.80 V; VBIN = Vgs (at Vsb 0.35 V) + 0.35 V |
-| VBCORE | XMF follower 2 x 4/0.15 from VCAS on sink XMS0 (10 x 1.5625/0.5); XRCM res_high_po 1.41/6.6 (about 1.8 kohm); switch copies XMRS 8/0.15 and XMRR 5/0.15, gates at VDD; XMP4 (32 fingers) into XML1, nfet_01v8_lvt 2 x 1.625/0.15, diode | 100 uA in the LVT branch, 25 uA in the follower | VBCORE = the DAC unit's drain + the cascode's least Vds + the switch drops + Vgs(LVT) |
+| VBN | XMB0, nfet_01v8 8 x 1.5625/0.5, diode | 100 uA (IREF), 8 uA/um | gm/ID table nfet_01v8 L 0.5: Vgs 0.80 V |
+| VBN filter | XRBN res_high_po 0.35/8 (about 9 kohm), XCBN MIM 22 x 22 um (about 1 pF) | none | pole near 18 MHz; gates only, no DC drop |
+| PMOS reference | XMN1 (4 sink fingers) into XMP1, pfet_01v8 8 x 10/0.5, diode | 50 uA, 3.125 uA a finger | every PMOS copy drawn in XMP1's finger |
+| VCAS | XMK, nfet_01v8_lvt 36 x 10/0.5, follower of VBN in weak inversion, on sink XMS1 (25 uA); XMP2 (3 fingers, 18.75 uA) into XMC1, four of the DAC cascode's 2/0.15 fingers | about 6 uA in XMK | ncs = VBN - Vgs(XMK), 0.35-0.44 V: the DAC unit's Vds, its Vdsat + 0.14 to 0.17 V at every corner; VCAS = ncs + Vgs(cascode copy) |
+| VBIN | XMP3 (6 fingers, 37.5 uA) into XMV1, one finger of the s2d's common-gate device (5.2/0.15), on XRVT res_high_po 0.69/20.9 (about 10.3 kohm) | 37.5 uA | VBIN = Vgs + 0.37 V, so the s2d's source node sits at 0.36 V |
+| VBCORE | XMF, eight cascode fingers, follower from VCAS on sink XMS0 (12 fingers, 150 uA); XRCM res_high_po 1.41/6.6 (about 1.8 kohm); switch copies XMRS 8 x 1/0.15 and XMRR 5/0.15, gates at VDD; XMP4 (22 fingers) into XML1, two fingers of the core pair's LVT device | 85-135 uA in the LVT branch | VBCORE = the DAC unit's drain + the cascode's least Vds + the switch drops + Vgs(LVT) |
 
 Sizing reasons:
 
 - **Every VBN sink in the circuit is drawn in XMB0's finger** (1.5625 um, L 0.5): the kit's
   narrow-width threshold shift makes equal W/L at unequal finger widths unequal mirrors (Design
   failures, "The whole circuit against the plan's first-cut budgets").
-- **The PMOS reference runs 100 uA through an 8-finger sink.** A single 3.1 um sink at 25 uA gave
-  the copies about 5 % sigma, and every level shift across a resistor moves with its copy's
-  current (Design failures, "Vector-sum core and DACs", bias levels and mismatch).
-- **XMP1 runs at a low density, 0.63 uA/um,** so that the VBCORE copy XMP4, which has only 0.13 V of
-  Vsd at ss_cold (VDD 1.62 V), still works there. Even so it gives 81 uA of the reference's 96 uA at
-  ss_cold (channel-length modulation and the edge of saturation), so VBCORE sits about 30 mV low;
-  XRCM takes that up. This is still listed as open in Design failures.
-- **VCAS.** The resistor XRCS is 0.69 um wide for matching. The DAC unit's Vds came out below the
-  0.36 V estimate because the DAC's own cascode sits at a lower Vds than the replica (DIBL).
-- **VBIN** is a replica of the s2d device that the plan had, at 8 uA/um, so the s2d's source node
-  sits near 0.35 V. The balun's common-gate device runs at 6.8 uA/um, so its source sits at 0.36 V
-  at tt. Design failures lists moving the replica to the balun's device as open.
+- **VCAS has no resistor (design review C3).** The plan's first VCAS stood on 25 uA times a poly
+  resistor, so with low resistors cold, or hot where the cascode's Vdsat rises, the DAC stack's
+  margin fell to 62-77 mV at the crossings. XMK, a wide LVT follower at the unit's length in weak
+  inversion, puts the unit's Vds a Vgs below VBN: both follow the L 0.5 threshold, and XMK's Vgs
+  falls with heat as the unit's Vdsat rises. XMC1 runs at a third of the cascode's density in four
+  fingers (matching), which lowers the unit's Vds slightly where it is hot.
+- **XMP4 has 1.375 times the fingers of its 100 uA share.** At 1.62 V VBCORE sits about 0.06 V below
+  VDD and XMP4 is in triode (85-95 uA); at 1.98 V it gives 135 uA and the tails ride higher. More
+  fingers lifted the cascode's margin at ss 1.62 V 85 C (93 to 117 mV at 48 fingers) but let the
+  tails ride to 0.94-1.10 V at ff_hot, which costs the ITEST reading (the tester holds 0.6 V).
+- **VBIN** is a replica of the s2d's common-gate device in its own finger at about its density, so
+  the s2d's source node sits at 0.36 V.
 - **VBCORE** is a replica of one core pair side standing on the DAC stack at its least Vds. The
-  follower XMF (the DAC cascode's type, W 8 um, 25 uA) from VCAS copies the DAC unit's drain at
-  node nus. That copy sits above the unit's own drain (0.42 V against 0.33 V at tt) because the
-  follower's drain is at VDD (DIBL). The sink XMS0 carries 125 uA: the follower's 25 uA and the
-  LVT branch's 100 uA, which enters nus from above. At VBN's 8 uA/um that needs W = 125/8 =
-  15.6 um, or 10 fingers. XRCM adds the cascode's least Vds: Vdsat (0.07 V) + 0.1 V, about 0.17 V
-  at 100 uA. It also adds about 20 mV for the LVT copy's shortfall at ss_cold, less the
-  follower's offset above. The switch copies run at the real switches' densities: steering,
-  W 1 per 12.5 uA, gives W 8 at 100 uA; route, W 80 per 1.6 mA, gives W 5. The LVT diode is two
-  of the pair's 1.625 um fingers at the pair's full-axis density (0.8 mA over 26 um, so 100 uA
-  over 3.25 um), so VBCORE = tail + Vgs(LVT).
+  follower XMF copies the DAC unit's drain at node nus; XRCM adds the cascode's least Vds (Vdsat +
+  0.1 V); the switch copies run at the real switches' densities; the LVT diode is two of the
+  pair's 1.625 um fingers at the pair's full-axis density, so VBCORE = tail + Vgs(LVT).
 
-| figure (schematic) | tt | ss_cold | ff_hot | run |
+| figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| VBN | 0.806 V | | | bench not recorded |
-| DAC unit's Vds, set by VCAS | 0.33 V | 0.31 V | 0.31 V | bench not recorded |
-| DAC unit's Vdsat, against it | 0.16 V | 0.13 V | 0.18 V | bench not recorded |
-| s2d replica's source node (nvt) | 0.35 V | 0.34 V | 0.34 V | bench not recorded |
-| follower node nus (the unit's drain copy) | 0.42 V | | | bench not recorded |
-| VBCORE | 1.45 V | 1.51 V | 1.38 V | bench not recorded |
-| core's full-axis tail | 0.63 V | 0.58 V | 0.67 V | blk_vm |
-| least Vds - Vdsat in the DAC stacks (dac_margin_mv), to which XRCM was set | 162 mV | 113 mV | 131 mV | blk_vm as the netlist gave it; Design failures gives the same three from the states bench |
-| XMP4's copy of the 96 uA reference | | 81 uA | | bench not recorded |
-| supply current, IREF included | about 0.37 mA | | | bench not recorded |
-| VBCORE sigma, 8 mismatch samples | 28 mV | | | bench not recorded |
-| DAC margin, 8 mismatch samples | | 94-116 mV | | bench not recorded |
+| least Vds - Vdsat in the DAC stacks over the 64 states, nominal / worst of 8 samples (mV) | 156.8 / 124.6 | 136.2 / 106.6 | 177.3 / 143.4 | states bench, the five leaves but the PPF extracted (commit 00b7f4d) |
+| the same before C3 (mV) | 162.3 / 126.7 | 112.5 / 94.2 | 131.6 / 92.0 | states bench, core extracted (commit 926016e) |
+| the replica's unit margin / cascode margin (mV) | 137-174 / 201-297 over the corners | | | blk_bias, bias extracted (`signoff run signoff/eucvec_bias.toml`) |
 
-With mismatch, VBCORE's spread comes mostly from the mirror copies' currents times the resistors.
-It moves the DAC unit's drain copy and the tail together, which is why the DAC margin at ss_cold
-stayed within 94-116 mV over the 8 samples.
+The DAC margin at the crossings, before and after, is in Runs outside CI below.
 
 ### Design notes: s2d
 
@@ -569,6 +552,83 @@ carries an estimated 15 fF of wire load, about 100-150 um of met2/met3. The core
 estimates left its netlist when it was drawn, since its extraction supplies them.
 
 
+
+## Layout notes
+
+Each leaf is drawn by its own gdstk script (layout/eucvec_LEAF.py) with the shared primitives of
+layout/prims.py (snapped rectangles, contacts and vias with their centres on the grid, a MOS finger
+row, taps, a res_high_po strip at any of the kit's widths, a cap_mim_m3_1, via arrays); there is no
+router and no generator of whole blocks. Each script lists the straps and cut groups that carry DC
+current, with the schematic instances whose current each carries (Cell.strap, Cell.cuts), and
+meas/density.py holds them to the kit's DC limits at 90 C (the row current_density). Each leaf has
+its own configuration of kind analog (signoff/eucvec_LEAF.toml: DRC in KLayout and Magic, LVS,
+extraction and its own rows), and every row of signoff/eucvec.toml runs on all five extracted.
+
+### eucvec_vm, the core
+
+From the supply down: the two load resistors between dummy strips; the four LVT pairs in one row,
+each split into two islands that mirror each other about the centre line, the halves of each
+island in common centroid (A B B A B A A B) between dummy gates; the input lines, with VSS between
+and outside the I and Q lines (D2); the tail lines, route switches and holds; the inverters; the
+cascodes and steering switches in two mirrored halves; one unit array of both DACs (254 units on a
+16 x 16 grid inside a dummy ring, rows alternating I Q Q I, each bit's sites turned about the
+centre). 86.6 x 108.7 um.
+
+The current-density check found the core drawn to the rules' least widths (design review E4,
+doc/failures.md). Now: each switch row's dac and VDD lines 0.28 um (32 units, 0.41 mA at ff_hot;
+row 4's VDD line 0.17 um between its vias' pads); six via2 cuts where each route's strap leaves
+its tail line and where the dac link lands on the routes, four where each strap lands on its tail
+line; three on each output strap; the DACs' 3.3 mA of VSS leave the array through a 0.93 um m1 bar
+over its upper tap row into a 1.15 um m1 edge strip on each side, up to VSS pins on the strips. 326
+straps and cut groups are listed; the least ratio of limit to current is 1.16 to 1.17 (a switch
+row's dac or VDD via2: one cut for 32 units, 0.41 mA against 0.48). A strap between parallel paths
+is listed with the current of the whole path it could carry (an island's source strip carries all
+32 of its units; each side's VSS bar and edge strip the units of its islands and the centre one).
+
+### eucvec_s2d, the balun
+
+143.7 x 110.6 um. XCC (90 x 90 um) at the left, with XCG (G above S) and XCD (VSS above GC) stacked
+on its right; XCC's and XCG's bottom plates are one met3 sheet, the node S. Over them one strip:
+XRDC at the left edge beside RFIN on XCC's met4 strap; the mirror; XRS, whose S head drops onto
+the plate; XRB2, its G head on MCS's gate bar; MCS above XCG, G brought up on met4 from XCG's strap;
+MCG at the right, its sources on a met3 tongue of the plate, GC up the right edge from XCD's plate,
+XRB1 beside it. MCG (32 fingers) and MCS (48) are fingers of one 5.2/0.15 shape, each row with a
+dummy gate at each end tied to its own source. The loads are five units of one 5.73/2.685 strip in
+series (two for RL(N), three for RL(P): the cancellation's ratio 1.5 exactly), ordered dummy N P P P
+N dummy, so N's centroid falls on P's. XRS is drawn at the fixed width 5.73 um (l 4.335, the same
+318 ohm as the old w 6 l 4.6). XCC's bottom plate is on S: on RFIN or on S it moves NF by
+0.002 dB and S11 by 0.03 dB (blk_s2d, tt, 0.257 pF added in the schematic); Magic extracts about
+0.14 pF from it. Extraction adds OUTP-S 31 fF (the finger row's drain-to-source strips), 57 fF on
+OUTN and 40 fF on OUTP in all; the two outputs' time constants nearly match (450 ohm x 57 fF, 674
+ohm x 40 fF), so the balance improved. 351 straps listed; least ratio 1.41 (the N1-N2 load link,
+m2 1.2 um with 18 via1).
+
+### eucvec_buf, the output buffer
+
+24.8 x 33.7 um. The sinks XMSP and XMSN on eight rows of 26 gates of 1.56 x 0.5 um (the kit's
+1.5625 um finger is off the 5 nm grid: drawn 0.16 % narrower, inside LVS's 1 %), each gate column
+one poly line between VBN bars below and above, each row ending in a dummy gate; VSS tap rows above
+and below with side taps. Each drain column is one net through all rows, in the order A B B A A B B
+A A B B A, so both sinks share a centroid in every row. The two LVT followers share one diffusion of
+14 gates of 10 x 0.15 um with VSS-gated dummies at the ends, units A B B A A B (centroids 0.32 um
+apart: three units a side have no symmetric order), every source strip with VDD strips on both
+sides; their gate stubs run past both input lines. 116 straps listed; least ratio 1.32 (the m1 VSS
+bars, 1.2 um, each sized for both sinks' whole current, since the top's VSS connection is not drawn
+yet). Extracted: OUTP 43.75 fF, OUTN 43.27 fF, INP and INN 5.95 fF each.
+
+### eucvec_bias
+
+54.0 x 40.9 um. From the bottom: the VBN mirror, XMB0's eight fingers interdigitated with the sinks
+XMS0, XMN1 and XMS1 in pairs, symmetric about the centre (S0 B S0 N B S0 S1 S0 B N S0 B S0), dummies
+at both ends, taps above and below; the replica islands, each in the finger of the device it copies
+(XMC1 and XMF in the DAC cascode's 2/0.15, XMV1 in the s2d's 5.2/0.15, XMRS and XMRR in the
+switches' fingers, XML1 in the core pair's LVT 1.625/0.15), with end dummies; the LVT follower XMK;
+the PMOS row (10/0.5) in its nwell with an n-tap above, XMP1 interdigitated with XMP2, XMP3 and
+XMP4, XMP2 and XMP3 near the centre, XMP4 spread along the row. At the left the three poly
+resistors at the kit's widths, then a channel of 12 m3 columns, one a net, which every row's m2
+lines reach. The MIMs XCBN and XCCS lie over the rows, their met3 plates on VSS 1.4 um from other
+m3, their top plates on m4 to the VBN and VCAS columns. 474 straps listed; least ratio 1.81 (the two
+via2 cuts where the upper VSS tap lands, each tap listed with its whole row's current).
 
 ## Runs outside CI, as recorded
 
