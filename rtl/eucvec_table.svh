@@ -3,16 +3,16 @@
 function automatic [6:0] eucvec_t(input [4:0] j);
   case (j)
     5'd0: eucvec_t = 7'd127;
-    5'd1: eucvec_t = 7'd126;
+    5'd1: eucvec_t = 7'd125;
     5'd2: eucvec_t = 7'd121;
     5'd3: eucvec_t = 7'd114;
     5'd4: eucvec_t = 7'd106;
     5'd5: eucvec_t = 7'd96;
-    5'd6: eucvec_t = 7'd86;
+    5'd6: eucvec_t = 7'd85;
     5'd7: eucvec_t = 7'd75;
-    5'd8: eucvec_t = 7'd65;
+    5'd8: eucvec_t = 7'd64;
     5'd9: eucvec_t = 7'd54;
-    5'd10: eucvec_t = 7'd45;
+    5'd10: eucvec_t = 7'd44;
     5'd11: eucvec_t = 7'd35;
     5'd12: eucvec_t = 7'd27;
     5'd13: eucvec_t = 7'd19;

@@ -188,7 +188,8 @@ PINS = [f"ci{b}" for b in range(6, -1, -1)] + [f"cq{b}" for b in range(6, -1, -1
 
 
 def measure(corner):
-    fixed = {f"cq{b}": 0 for b in range(7)} | {"eip": 1, "ein": 0, "eit": 0, "eqp": 1, "eqn": 0, "eqt": 0}
+    # the Q axis at code 0 routes nowhere, as the decoder sets it in the states 0 and 32 (C1)
+    fixed = {f"cq{b}": 0 for b in range(7)} | {"eip": 1, "ein": 0, "eit": 0, "eqp": 0, "eqn": 0, "eqt": 0}
     sources = "\n".join(f"v{p} {p} 0 dc {{{fixed.get(p, 0)}*vdd}}" for p in PINS)
     alters = "\n".join(f"  let bit = floor(c/{2 ** b}) - 2*floor(c/{2 ** (b + 1)})\n  alter vci{b} dc = bit*1.8" for b in range(7))
     with tempfile.TemporaryDirectory() as folder:

@@ -6,7 +6,7 @@ import pytest
 from meas import MeasureError
 from model import die, phase_table
 
-TABLE = [127, 126, 121, 114, 106, 96, 86, 75, 65, 54, 45, 35, 27, 19, 12, 6, 0]
+TABLE = phase_table.states()[1]             # the decoder's table, as phase_table checks the codes
 
 
 def readings_txt(folder, scale=1.0):
@@ -29,6 +29,7 @@ def test_the_readings_in_the_testers_format(tmp_path):
     assert lines[1] == "axis,j,code,itest_ua"
     assert lines[2] == "i,0,127,1619.250000"          # 127 x 12.75 uA, in uA
     assert lines[2 + 17] == "q,0,127,1619.250000"
+    assert TABLE[15] == 6
     _, table = phase_table.states()
     assert phase_table.read_readings(path, table)["q"][6] == pytest.approx(76.5e-6)
 

@@ -136,11 +136,17 @@ def test_the_planted_fault_applies_and_fails(tmp_path):
 def garbled_laws(tmp_path):
     lines = LAW.read_text().split("\n")
     head = [i for i, line in enumerate(lines) if line.startswith("j,code,gm")][0]
+    row8 = [i for i, line in enumerate(lines) if line.startswith("8,")][0]     # j = 8, mid-table
+    j, code, gm = lines[row8].split(",")
+
+    def with_row8(value):
+        return lines[:row8] + [f"{j},{code},{value}"] + lines[row8 + 1:]
+
     cases = {"absent": None,
              "short": lines[:-3],
              "no header": lines[:head] + lines[head + 1:],
-             "garbled number": [line.replace("0.709877", "0.70x9877") for line in lines],
-             "gm rising": [line.replace("0.709877", "0.990000") for line in lines],
+             "garbled number": with_row8(gm[:4] + "x" + gm[4:]),
+             "gm rising": with_row8("0.990000"),
              "empty": [""]}
     paths = []
     for name, text in cases.items():

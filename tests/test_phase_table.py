@@ -115,3 +115,11 @@ def test_the_example_die_matches_the_model_at_its_codes():
         assert row[1] == pytest.approx(expected, abs=1e-3)
     assert summary["ss_cold"][0] > summary["tt"][0] + 0.3
     assert max(r[3] for r in rows) > 0.5
+
+
+def test_the_example_die_is_what_its_generator_writes():
+    """tests/cases/itest_example_tt.csv follows the committed tt card and table (scripts/example_readings.py)."""
+    import sys
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import example_readings
+    assert (ROOT / "tests/cases/itest_example_tt.csv").read_text() == example_readings.readings()
