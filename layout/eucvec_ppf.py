@@ -1,16 +1,26 @@
 #!/usr/bin/env python3
 """eucvec_ppf, the two-stage RC polyphase filter, drawn with gdstk: writes build/gds/eucvec_ppf.gds.
 
-Floorplan, from the bottom up: the two input couplers side by side; the input bus (A, B); stage 1
-(the bias resistors, the four R1 strips between dummies, the four C1 MIMs); the bus of the four
-stage-1 outputs S0..S3; stage 2 (the four C2 MIMs, the four R2 strips between dummies); the output
-bus, which leaves at the right edge as the core's inputs arrive (met2, bottom to top VSS QM QP VSS
-IM IP VSS). Every bus line of a bus spans the same length, each net's differential partner on one
-side and VSS on the other; every device reaches its bus by a vertical stub that crosses all the
-bus's lines, with a via on its own line only. So each net of a bus has the same wire, crosses the
-same stubs of every other net, and the rotation (output n takes C from n - 1, phase 3's C feeding
-phase 0) has no long wrap-round wire. Each active resistor strip has a dummy strip on both sides
-and each small MIM a VSS shield on both sides, so no phase sits beside another phase's device.
+Floorplan, from the bottom up: the two input couplers side by side; the input bus (A, B); then,
+at the right edge, four phase columns, one a phase in ORDER, each holding from the bottom up its
+R1 strip, its C1, its R2 strip and the stage-2 capacitor that its S node drives (C2 of the next
+phase: column n holds C2_(n+1)); the output bus on top, which leaves at the right edge as the
+core's inputs arrive (met2, bottom to top VSS QM QP VSS IM IP VSS).
+
+Each stage-1 output S_n is a node of its own column alone: R1n's top head, C1n's met3 plate, R2n's
+bottom head and C2_(n+1)'s top plate meet there through short via stacks, so no S wire leaves the
+column. The rotation (output n takes C from n - 1, phase 3's C feeding phase 0) rides on the
+output bus instead: column n sends R2n's top head to OUT_n's line and C2_(n+1)'s plate to
+OUT_(n+1)'s line, every line spans every column, and every stub crosses all the bus's lines with
+a via on its own line only. So each phase has the same wires and crossings, and no wrap-round wire
+is longer than the others. The input bus is built the same way (A and B are the low-impedance
+side of the filter, where wire costs least). Within a column the long vertical runs lie over the
+dummy strips: C1's top plate down to its input line (met4, left dummy), C2's top plate down to
+C1's plate (met4, right dummy), R2's top head up to its output line (met4, beside C2).
+
+Each active strip has a dummy strip on both sides (three strips a column, one orientation), and
+a VSS met3 shield runs up each column boundary, so no phase sits beside another phase's device;
+the dummies' heads tie to the shields, the shields to the buses' VSS lines.
 
 The PPF carries no DC current (the core's gates draw none through the bias resistors), so it lists
 no DC straps for the current-density check.
@@ -34,75 +44,84 @@ IN1 = ["A", "A", "B", "B"]        # R1n from
 CIN1 = ["B", "A", "A", "B"]       # C1n's top plate (its bottom plate is S_n)
 S = ["S0", "S1", "S2", "S3"]
 OUT = ["IP", "QP", "IM", "QM"]    # R2n from S_n; C2n's top plate on S_(n-1), bottom plate on OUT_n
-ORDER = [0, 1, 2, 3]              # the phases' order, left to right, in every group
+ORDER = [0, 1, 2, 3]              # the phases' columns, left to right
 
 # ---- buses (met2, bottom to top): each net's partner on one side, VSS on the other -----------------
 IN_BUS = ["VSS", "A", "B", "VSS"]
-S_BUS = ["VSS", "S0", "S2", "VSS", "S1", "S3", "VSS"]
 OUT_BUS = ["VSS", "QM", "QP", "VSS", "IM", "IP", "VSS"]     # the core's order at its left edge
 BUS_PITCH, BUS_W = 1.2, 0.2                                  # 1 um apart: partners couple half as much as at 0.32 um
+OUT_PITCH = 1.2
 STUB_W = {"m1": 0.4, "m3": 0.5, "m4": 0.3}
 PAST = 0.3                 # a stub runs this far past the last line that it crosses
 CLEAR = 1.5                # stub ends to the next row (capm keeps 1.34 um from unrelated met3)
 
-# ---- placement -----------------------------------------------------------------------------------
-R_PITCH = 3.65             # strips 0.8 um apart, as the core's loads
-MIM_GAP = 3.5              # capm to capm, a VSS met3 shield in the middle (1.5 um from each capm)
-SHIELD_W = 0.5
+# ---- the columns ---------------------------------------------------------------------------------
+R_PITCH = 3.68             # strips 0.83 um apart, as the core's loads
+COL = 3 * R_PITCH          # a column: left dummy, the phase's strip, right dummy
+SHIELD_W = 0.3             # the boundary shields: 1.36 um from C1's capm on each side (capm.11: 1.34)
+GAP = 0.3                  # a resistor's poly to the next MIM's capm (capm must not straddle poly)
+LANE_OUT = 0.9             # R2's top head to its output line: met4 this far right of the column's edge
 MIM_CUTS = 4               # via3 cuts on each small MIM's top-plate strap (design review E3)
-X_SPINE = 0.4              # the VSS spine (met1 on a substrate tap) at the left edge
+X_SPINE = 0.4              # the VSS spine (met1 on a substrate tap) at the input bus's left end
 X_LINE0 = 0.2              # the input bus's lines start here, over the spine
 X_BIAS = (1.6, 3.1)        # XRBA, XRBB
-X_R1, X_C1 = 5.5, 41.5     # the stage-1 groups' left edges
-X_C2, X_R2 = 8.0, 50.0     # the stage-2 groups' left edges
+X_VB = 0.2                 # VBCORE's line runs from the bias resistors to here
+CX_STUB = 6.5              # each coupler's plate to its line this far in from the couplers' outer edge
 X_CX = (1.5, 42.5)         # the couplers' capm
-X_EDGE = 88.0              # the right edge, where the outputs leave
+X_COL = 43.3               # column 0's left dummy
+X_EDGE = X_COL + 4 * COL + 0.6   # the right edge, where the outputs leave
 
 
-def mim_edge(c, x0, y0, w, l, cuts):
-    """cap_mim_m3_1 of w x l, capm's lower left corner at (x0, y0), as prims.mim with a count of
-    cuts, but with its row of via3 cuts along the lower edge of capm (0.14 inside it) rather than
-    across the middle: the met4 strap and the stub that leaves it downward then lie over the plate
-    only along that edge. Returns the met3 box and the met4 strap's box."""
-    x1, y1 = x0 + w, y0 + l
+def col_x(n):
+    """the left edge of phase n's column"""
+    return X_COL + ORDER.index(n) * COL
+
+
+def mid(box):
+    return snap((box[1] + box[3]) / 2)
+
+
+def lane(size):
+    """where each small MIM's top plate leaves, from its capm's centre: C1's down the left dummy of
+    its column, C2's down the right dummy"""
+    return {C1: -R_PITCH, C2: R_PITCH}[size]
+
+
+def ppf_mim(c, x0, y0, size, lane, cuts=MIM_CUTS):
+    """A square cap_mim_m3_1 of the filter, capm's lower left corner at (x0, y0): the met3 bottom
+    plate around it by 0.5, one row of `cuts` via3 cuts along capm's lower edge (0.14 inside it), at
+    the end of the row nearer x = lane, under a narrow met4 strap that runs on to the lane, and the
+    top plate's met4 stub from there straight down past the plate (to y0 - 1.0; the caller runs it on).
+    Magic counts met4 over the plate as plate-to-plate wiring, which capm screens in silicon (design
+    review E3): the strap lies over the plate only along that edge. Returns the stub's x, the strap's
+    y and the met3 box."""
+    x1, y1 = x0 + size, y0 + size
     c.rect("capm", x0, y0, x1, y1)
     m3 = (x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
     c.rect("m3", *m3)
     xs = column(x0, x1, 0.2, 0.2, 0.14)
     if not 1 <= cuts <= len(xs):
-        raise ValueError(f"{cuts} cuts do not fit a {w} um MIM's row")
-    k = (len(xs) - cuts) // 2
-    xs = xs[k:k + cuts]
-    y = y0 + 0.14 + 0.1
+        raise ValueError(f"{cuts} cuts do not fit a {size} um MIM's row")
+    xs = xs[:cuts] if lane < (x0 + x1) / 2 else xs[-cuts:]
+    y = snap(y0 + 0.14 + 0.1)
     for x in xs:
         c.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    m4 = (min(xs) - 0.165, y - 0.165, max(xs) + 0.165, y + 0.165)
-    c.rect("m4", *m4)
-    return m3, m4
+    lane = snap(lane)
+    c.rect("m4", min(min(xs) - 0.165, lane - STUB_W["m4"] / 2), y - 0.165,
+           max(max(xs) + 0.165, lane + STUB_W["m4"] / 2), y + 0.165)
+    vline(c, "m4", lane, y0 - 1.0, y, STUB_W["m4"])
+    return {"x": lane, "y": y, "m3": m3}
 
 
-def ppf_mim(c, x0, y0, size, cuts=MIM_CUTS):
-    """A square cap_mim_m3_1 of the filter, capm's lower left corner at (x0, y0): the met3 bottom
-    plate around it, one row of `cuts` via3 cuts along capm's lower edge under a narrow met4 strap
-    (mim_edge), and the top plate's met4 stub from the strap's middle straight down past the plate
-    (to y0 - 1.0; the caller runs it on to its bus). Returns the stub's x, the strap's y, and the
-    met3 box."""
-    m3, m4 = mim_edge(c, x0, y0, size, size, cuts)
-    xs = snap((m4[0] + m4[2]) / 2)
-    ys = snap((m4[1] + m4[3]) / 2)
-    vline(c, "m4", xs, y0 - 1.0, ys, STUB_W["m4"])
-    return {"x": xs, "y": ys, "m3": m3}
-
-
-def bus(c, names, y0, x0, x1):
-    """met2 lines at BUS_PITCH from y0 up, x0..x1; VSS lines that reach the spine drop to it.
+def bus(c, names, y0, x0, x1, pitch=BUS_PITCH):
+    """met2 lines at pitch from y0 up, x0..x1; VSS lines that reach the spine drop to it.
     {net: [y]}"""
     lines = {}
     for k, name in enumerate(names):
-        y = snap(y0 + k * BUS_PITCH)
+        y = snap(y0 + k * pitch)
         hline(c, "m2", x0, x1, y, BUS_W)
         lines.setdefault(name, []).append(y)
-        if name == "VSS" and x0 <= X_SPINE - 0.2:
+        if name == "VSS" and x0 <= X_SPINE - 0.2 + 1e-6:
             via1(c, X_SPINE, y, m1=(0.32, 0.32), m2=(0.32, 0.28))
     return lines
 
@@ -130,33 +149,46 @@ def stub(c, layer, x, y_from, lines, net):
         via3(c, x, y)
 
 
-def to_vss(c, x, y_from, lines):
-    """a dummy strip's head to VSS: a stub like the others across the whole bus, with a via to
-    each of its VSS lines (so the dummies tie every VSS line of the buses together)"""
-    lo, hi = span(lines)
-    y_to = hi + PAST if y_from < lo else lo - PAST
-    vline(c, "m1", x, y_from, y_to, STUB_W["m1"])
-    for y in lines["VSS"]:
-        via1(c, x, y, m1=(0.32, 0.32), m2=(0.32, 0.26))
-
-
-def res_group(c, x0, y0, length):
-    """the four phases' strips in ORDER with a dummy strip before, between and after them, so
-    that every strip has a dummy on each side: {phase or 'd0'..'d4': (x centre, bottom m1 box,
-    top m1 box)}, under one rpm"""
+def res_row(c, y0, length):
+    """the four columns' strips, left dummy, the phase's strip and right dummy in each, under one
+    rpm: {phase or ('L', n) or ('D', n): (x centre, bottom m1 box, top m1 box)}"""
     out = {}
-    names = ["d0"] + [x for n in ORDER for x in (n, f"d{ORDER.index(n) + 1}")]
-    for k, name in enumerate(names):
-        x = x0 + k * R_PITCH
-        lo, hi = res_high_po(c, x, y0, R_W, length)
-        out[name] = (x + R_W / 2, lo, hi)
-    c.rect("rpm", x0 - 0.2, y0 - 0.2, x0 + (len(names) - 1) * R_PITCH + R_W + 0.2, y0 + length + 2 * HEAD + 0.2)
+    for n in ORDER:
+        for k, name in enumerate((("L", n), n, ("D", n))):
+            x = col_x(n) + k * R_PITCH
+            lo, hi = res_high_po(c, x, y0, R_W, length)
+            out[name] = (x + R_W / 2, lo, hi)
+    c.rect("rpm", X_COL - 0.2, y0 - 0.2, X_COL + 4 * COL - (R_PITCH - R_W) + 0.2, y0 + length + 2 * HEAD + 0.2)
     return out
 
 
-def shields(x0, size):
-    """x of the VSS met3 shields of a MIM group: one in each gap and one beyond each end"""
-    return [x0 - MIM_GAP / 2 + k * (size + MIM_GAP) for k in range(len(ORDER) + 1)]
+def shield_x(k):
+    """the VSS shield on column boundary k (0 left of column 0, 4 right of column 3): in the middle
+    of the gap between the two dummy strips"""
+    return snap(X_COL + k * COL - (R_PITCH - R_W) / 2)
+
+
+def dummies_to_shields(c, row):
+    """each dummy strip's two heads on m1 to the nearer boundary shield: a bar across the gap to the
+    shield's via stack (via1 and via2), joining the two dummies that share a boundary"""
+    for k in range(len(ORDER) + 1):
+        xs = shield_x(k)
+        left = row.get(("D", ORDER[k - 1])) if k > 0 else None
+        right = row.get(("L", ORDER[k])) if k < len(ORDER) else None
+        for end in (1, 2):
+            boxes = [s[end] for s in (left, right) if s]
+            y = mid(boxes[0])
+            x0 = min([xs - 0.16] + [b[2] - 0.3 for b in boxes if b[2] < xs])
+            x1 = max([xs + 0.16] + [b[0] + 0.3 for b in boxes if b[0] > xs])
+            hline(c, "m1", x0, x1, y, 0.5)
+            via1(c, xs, y, m1=(0.32, 0.32), m2=(0.32, 0.32))
+            via2(c, xs, y, m2=(0.37, 0.37), m3=(0.33, 0.5))
+
+
+def head_stack(c, x, y):
+    """a resistor head's m1 up to met3: via1 and via2 at one point"""
+    via1(c, x, y, m1=(0.32, 0.32), m2=(0.37, 0.37))
+    via2(c, x, y, m2=(0.37, 0.37), m3=(0.5, 0.5))
 
 
 def draw():
@@ -170,88 +202,91 @@ def draw():
         c.label("m4", top, xs, 0.25)
         cx[name] = m3
     y_in = cx["XCA"][3] + CLEAR + PAST + BUS_W / 2
-    # ---- stage 1's row: bias resistors, R1 group, C1 group
+    # ---- the rows of the columns: R1, C1, R2, C2
     y_r1 = y_in + (len(IN_BUS) - 1) * BUS_PITCH + BUS_W / 2 + PAST + CLEAR + 0.2
-    row1_h = RB_L + 2 * HEAD
+    r1 = res_row(c, y_r1, R1_L)
+    y_c1 = y_r1 + R1_L + 2 * HEAD + GAP
+    y_r2 = y_c1 + C1 + GAP
+    r2 = res_row(c, y_r2, R2_L)
+    y_c2 = y_r2 + R2_L + 2 * HEAD + 0.5          # R2's output via stack keeps 1.34 um from C2's capm
+    y_o = y_c2 + C2 + 0.5 + 1.2
+    c1, c2 = {}, {}
+    for n in ORDER:
+        xc = r1[n][0]
+        c1[n] = ppf_mim(c, xc - C1 / 2, y_c1, C1, xc + lane(C1))
+        c2[n] = ppf_mim(c, xc - C2 / 2, y_c2, C2, xc + lane(C2))
+    # ---- bias resistors, beside the input bus's left end
     bias = {name: res_high_po(c, x, y_r1, RB_W, RB_L) for name, x in zip(("A", "B"), X_BIAS)}
     xm = [x + RB_W / 2 for x in X_BIAS]                  # one rpm over both (rpm.2: 0.84 um apart)
     c.rect("rpm", xm[0] - 0.64, y_r1 - 0.2, xm[1] + 0.64, y_r1 + RB_L + 2 * HEAD + 0.2)
-    r1 = res_group(c, X_R1, y_r1, R1_L)
-    c1 = {}
-    y_c1 = y_r1 + (row1_h - C1) / 2
-    for k, n in enumerate(ORDER):
-        c1[n] = ppf_mim(c, X_C1 + k * (C1 + MIM_GAP), y_c1, C1)
-    # ---- stage 2's row
-    y_s = y_r1 + row1_h + 0.2 + CLEAR + PAST + BUS_W / 2
-    y_r2 = y_s + (len(S_BUS) - 1) * BUS_PITCH + BUS_W / 2 + PAST + CLEAR + 0.2
-    row2_h = R2_L + 2 * HEAD
-    r2 = res_group(c, X_R2, y_r2, R2_L)
-    c2 = {}
-    y_c2 = y_r2 + (row2_h - C2) / 2
-    for k, n in enumerate(ORDER):
-        c2[n] = ppf_mim(c, X_C2 + k * (C2 + MIM_GAP), y_c2, C2)
-    y_o = y_r2 + row2_h + 0.2 + CLEAR + PAST + BUS_W / 2
-    # ---- the buses: every line of a bus over all of its stubs and shields (the input bus from the
-    # spine, the outputs on to the right edge)
-    sh1 = shields(X_C1, C1)
-    sh2 = shields(X_C2, C2)
-    xs_s = sh1 + sh2 + [r[0] for r in r1.values()] + [r[0] for r in r2.values()]
-    xs_o = sh2 + [r[0] for r in r2.values()]
-    ins = bus(c, IN_BUS, y_in, X_LINE0, max(sh1) + 1.0)
-    ss = bus(c, S_BUS, y_s, min(xs_s) - 1.0, max(xs_s) + 1.0)
-    outs = bus(c, OUT_BUS, y_o, min(xs_o) - 1.0, X_EDGE)
-    # ---- stubs: the couplers' bottom plates and the bias resistors to A and B
+    # ---- the buses
+    ins = bus(c, IN_BUS, y_in, X_LINE0, X_EDGE - 0.6)
+    outs = bus(c, OUT_BUS, y_o, X_COL - 1.0, X_EDGE, OUT_PITCH)
+    # ---- the input bus's stubs: the couplers' bottom plates, the bias resistors, R1 and C1
     for name, net in (("XCA", "A"), ("XCB", "B")):
         m3 = cx[name]
-        stub(c, "m3", m3[0] + 6.5, m3[3], ins, net)
+        x = m3[0] + CX_STUB if name == "XCA" else m3[2] - CX_STUB
+        stub(c, "m3", x, m3[3], ins, net)
     for net, (lo, hi) in bias.items():
         stub(c, "m1", (lo[0] + lo[2]) / 2, lo[3], ins, net)
-    # stage 1: R1n from IN1[n] to S_n; C1n's top plate on CIN1[n], its bottom plate S_n
     for n in ORDER:
         x, lo, hi = r1[n]
         stub(c, "m1", x, lo[3], ins, IN1[n])
-        stub(c, "m1", x, hi[1], ss, S[n])
-        m = c1[n]
-        stub(c, "m4", m["x"], m["m3"][1] - 0.5, ins, CIN1[n])
-        stub(c, "m3", m["x"], m["m3"][3], ss, S[n])
-    # stage 2: R2n from S_n to OUT_n; C2n's top plate on S_(n-1), its bottom plate OUT_n
+        stub(c, "m4", c1[n]["x"], c1[n]["m3"][1] - 0.5, ins, CIN1[n])
+    # ---- each column's S node: R1n's top head, C1n's plate, R2n's bottom head, C2_(n+1)'s top plate
     for n in ORDER:
-        x, lo, hi = r2[n]
-        stub(c, "m1", x, lo[3], ss, S[n])
-        stub(c, "m1", x, hi[1], outs, OUT[n])
-        m = c2[n]
-        stub(c, "m4", m["x"], m["m3"][1] - 0.5, ss, S[(n - 1) % 4])
-        stub(c, "m3", m["x"], m["m3"][3], outs, OUT[n])
-    # dummies: both heads to VSS
-    for group, below, above in ((r1, ins, ss), (r2, ss, outs)):
-        for name in ("d0", "d1", "d2", "d3", "d4"):
-            x, lo, hi = group[name]
-            to_vss(c, x, lo[3], below)
-            to_vss(c, x, hi[1], above)
-    # the MIMs' shields, from the lower bus's VSS line to the upper bus's
-    for xs, below, above in ((sh1, ins, ss), (sh2, ss, outs)):
-        y0, y1 = max(below["VSS"]), min(above["VSS"])
-        for x in xs:
-            vline(c, "m3", x, y0 - 0.25, y1 + 0.25, SHIELD_W)
-            via2(c, x, y0)
-            via2(c, x, y1)
+        xc, plate = r1[n][0], c1[n]["m3"]
+        y_lo, y_hi = mid(r1[n][2]), mid(r2[n][1])
+        head_stack(c, xc, y_lo)
+        head_stack(c, xc, y_hi)
+        c.rect("m3", xc - 0.25, y_lo - 0.25, xc + 0.25, plate[1])           # the plate's tabs
+        c.rect("m3", xc - 0.25, plate[3], xc + 0.25, y_hi + 0.25)
+        m = c2[n]                                   # C2_(n+1)'s top plate down the right dummy
+        y_land = snap(y_c1 + C1 + 0.3)
+        vline(c, "m4", m["x"], y_land, m["y"], STUB_W["m4"])
+        via3(c, m["x"], y_land)
+        c.label("m3", S[n], plate[0] + 0.3, plate[1] + 0.3)
+    # ---- the output bus's stubs: R2n's top head to OUT_n (met4 beside C2), C2_(n+1)'s plate to OUT_(n+1)
+    for n in ORDER:
+        xc = r2[n][0]
+        y = mid(r2[n][2])
+        x_lane = snap(col_x(n) + LANE_OUT)
+        via1(c, xc, y, m1=(0.32, 0.32), m2=(0.37, 0.37))
+        hline(c, "m2", x_lane - 0.185, xc + 0.185, y, 0.37)
+        via2(c, x_lane, y, m2=(0.37, 0.37))
+        via3(c, x_lane, y)
+        stub(c, "m4", x_lane, y, outs, OUT[n])
+        stub(c, "m3", xc, c2[n]["m3"][3], outs, OUT[(n + 1) % 4])
+    # ---- VSS: the dummies' heads on the boundary shields; the shields from the input bus's upper
+    # VSS line to the output bus's lower one
+    dummies_to_shields(c, r1)
+    dummies_to_shields(c, r2)
+    y0, y1 = max(ins["VSS"]), min(outs["VSS"])
+    for k in range(len(ORDER) + 1):
+        x = shield_x(k)
+        vline(c, "m3", x, y0 - 0.25, y1 + 0.25, SHIELD_W)
+        via2(c, x, y0, m3=(0.33, 0.5))
+        via2(c, x, y1, m3=(0.33, 0.5))
+    # the output bus's VSS lines joined at its left end (each line crossed once, by the same stub)
+    x = shield_x(0)
+    vline(c, "m3", x, y1, max(outs["VSS"]) + 0.25, SHIELD_W)
+    for y in outs["VSS"][1:]:
+        via2(c, x, y, m3=(0.33, 0.5))
     # the bias resistors' heads on VBCORE (met2 to the left edge)
     y_vb = snap((bias["A"][1][1] + bias["A"][1][3]) / 2)
     for net, (lo, hi) in bias.items():
         via1(c, (hi[0] + hi[2]) / 2, y_vb, m1=(0.31, 0.32), m2=(0.32, 0.26))
-    hline(c, "m2", X_LINE0, (bias["B"][1][0] + bias["B"][1][2]) / 2 + 0.16, y_vb, 0.26)
-    c.label("m2", "VBCORE", X_LINE0 + 0.1, y_vb)
-    # ---- VSS: a substrate tap under a met1 spine at the input bus's left end; the dummy strips'
-    # stubs and the MIM shields join every bus's VSS lines to it
+    hline(c, "m2", X_VB, (bias["B"][1][0] + bias["B"][1][2]) / 2 + 0.16, y_vb, 0.26)
+    c.label("m2", "VBCORE", X_VB + 0.1, y_vb)
+    # ---- VSS: a substrate tap under a met1 spine at the input bus's left end
     y_lo, y_hi = min(ins["VSS"]) - 0.5, max(ins["VSS"]) + 0.5
     tap_strip(c, X_SPINE - 0.205, y_lo, X_SPINE + 0.205, y_hi)
     vline(c, "m1", X_SPINE, y_lo, y_hi, 0.5)
     c.label("m1", "VSS", X_SPINE, y_lo + 0.3)
-    # ---- labels: the inner nets on their lines, the outputs at the right edge
-    for lines, x in ((ins, X_LINE0 + 0.1), (ss, min(xs_s) - 0.9)):
-        for net, ys in lines.items():
-            if net != "VSS":
-                c.label("m2", net, x, ys[0])
+    # ---- labels: A and B on their lines, the outputs at the right edge
+    for net, ys in ins.items():
+        if net != "VSS":
+            c.label("m2", net, X_LINE0 + 0.1, ys[0])
     for net in OUT:
         c.label("m2", net, X_EDGE - 0.1, outs[net][0])
     return c

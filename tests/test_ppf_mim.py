@@ -1,5 +1,6 @@
 """Design review E3: a MIM drawn as the PPF draws its small MIMs (layout/eucvec_ppf.py, ppf_mim: one
-row of via3 cuts under a narrow met4 strap, the top plate's met4 stub straight down past the plate)
+row of via3 cuts along capm's lower edge under a narrow met4 strap that runs on to the MIM's lane,
+the top plate's met4 stub straight down from there past the plate)
 and extracted by Magic through signoff extract reads under 1 % of the kit model's capacitance as
 plate-to-plate wiring capacitance, which capm screens in silicon. Each of the two sizes, C1 and C2.
 No tool or file may be missing: that fails."""
@@ -25,7 +26,7 @@ def model_ff(w, l):
 
 def draw(name, size):
     c = prims.Cell(name)
-    m = ppf.ppf_mim(c, 2.0, 2.0, size)
+    m = ppf.ppf_mim(c, 2.0, 2.0, size, 2.0 + size / 2 + ppf.lane(size))
     c.label("m4", "TOP", m["x"], 1.2)
     c.label("m3", "BOT", m["m3"][0] + 0.25, m["m3"][1] + 0.25)
     prims.write(c, WORK / f"{name}.gds")
