@@ -1,26 +1,28 @@
 #!/usr/bin/env python3
 """eucvec_ppf, the two-stage RC polyphase filter, drawn with gdstk: writes build/gds/eucvec_ppf.gds.
 
-Floorplan, from the bottom up: the two input couplers side by side; the input bus (A, B); then,
-at the right edge, four phase columns, one a phase in ORDER, each holding from the bottom up its
-R1 strip, its C1, its R2 strip and the stage-2 capacitor that its S node drives (C2 of the next
-phase: column n holds C2_(n+1)); the output bus on top, which leaves at the right edge as the
-core's inputs arrive (met2, bottom to top VSS QM QP VSS IM IP VSS).
+Floorplan, from the bottom up: the two input couplers side by side; the input bus (met2, VSS A
+VSS B VSS), from the gap between the couplers to the right edge; then, at the right edge, four
+phase columns, one a phase in ORDER, each holding from the bottom up its R1 strip, its C1 and its
+R2 strip; the output bus (met2, bottom to top VSS QM QP VSS IM IP VSS, the core's order), which
+leaves at the right edge as the core's inputs arrive; above it, in each column, the stage-2
+capacitor that the column's S node drives (C2 of the next phase: column n holds C2_(n+1)).
 
 Each stage-1 output S_n is a node of its own column alone: R1n's top head, C1n's met3 plate, R2n's
 bottom head and C2_(n+1)'s top plate meet there through short via stacks, so no S wire leaves the
 column. The rotation (output n takes C from n - 1, phase 3's C feeding phase 0) rides on the
-output bus instead: column n sends R2n's top head to OUT_n's line and C2_(n+1)'s plate to
+output bus instead: column n sends R2n's top head up to OUT_n's line and C2_(n+1)'s plate down to
 OUT_(n+1)'s line, every line spans every column, and every stub crosses all the bus's lines with
 a via on its own line only. So each phase has the same wires and crossings, and no wrap-round wire
 is longer than the others. The input bus is built the same way (A and B are the low-impedance
-side of the filter, where wire costs least). Within a column the long vertical runs lie over the
-dummy strips: C1's top plate down to its input line (met4, left dummy), C2's top plate down to
-C1's plate (met4, right dummy), R2's top head up to its output line (met4, beside C2).
+side of the filter, where wire costs least). The long vertical runs of a column lie over its
+dummy strips: C1's top plate down to its input line (met4, left dummy) and C2's top plate down to
+C1's plate (met4, right dummy, across the output bus).
 
 Each active strip has a dummy strip on both sides (three strips a column, one orientation), and
 a VSS met3 shield runs up each column boundary, so no phase sits beside another phase's device;
-the dummies' heads tie to the shields, the shields to the buses' VSS lines.
+the dummies' heads tie to the shields, the shields to the buses' VSS lines, and the output bus's
+VSS lines join at its left end.
 
 The PPF carries no DC current (the core's gates draw none through the bias resistors), so it lists
 no DC straps for the current-density check.
@@ -47,7 +49,7 @@ OUT = ["IP", "QP", "IM", "QM"]    # R2n from S_n; C2n's top plate on S_(n-1), bo
 ORDER = [0, 1, 2, 3]              # the phases' columns, left to right
 
 # ---- buses (met2, bottom to top): each net's partner on one side, VSS on the other -----------------
-IN_BUS = ["VSS", "A", "B", "VSS"]
+IN_BUS = ["VSS", "A", "VSS", "B", "VSS"]                    # A and B drive the stage differentially: VSS between
 OUT_BUS = ["VSS", "QM", "QP", "VSS", "IM", "IP", "VSS"]     # the core's order at its left edge
 BUS_PITCH, BUS_W = 1.2, 0.2                                  # 1 um apart: partners couple half as much as at 0.32 um
 OUT_PITCH = 1.2
@@ -60,13 +62,13 @@ R_PITCH = 3.68             # strips 0.83 um apart, as the core's loads
 COL = 3 * R_PITCH          # a column: left dummy, the phase's strip, right dummy
 SHIELD_W = 0.3             # the boundary shields: 1.36 um from C1's capm on each side (capm.11: 1.34)
 GAP = 0.3                  # a resistor's poly to the next MIM's capm (capm must not straddle poly)
-LANE_OUT = 0.9             # R2's top head to its output line: met4 this far right of the column's edge
 MIM_CUTS = 4               # via3 cuts on each small MIM's top-plate strap (design review E3)
-X_SPINE = 0.4              # the VSS spine (met1 on a substrate tap) at the input bus's left end
-X_LINE0 = 0.2              # the input bus's lines start here, over the spine
-X_BIAS = (1.6, 3.1)        # XRBA, XRBB
-X_VB = 0.2                 # VBCORE's line runs from the bias resistors to here
-CX_STUB = 6.5              # each coupler's plate to its line this far in from the couplers' outer edge
+X_SPINE = 32.4             # the VSS spine (met1 on a substrate tap) at the input bus's left end
+X_LINE0 = 32.2             # the input bus's lines start here, over the spine
+X_BIAS = (35.5, 37.0)      # XRBA, XRBB, between the spine and the columns
+X_VB = 0.2                 # VBCORE's line runs from the bias resistors to the left edge
+CX_STUB = 32.5             # each coupler's plate to its line this far in from the pair's outer edge,
+                           # 7.5 um from the gap between them: the input bus need not reach further
 X_CX = (1.5, 42.5)         # the couplers' capm
 X_COL = 43.3               # column 0's left dummy
 X_EDGE = X_COL + 4 * COL + 0.6   # the right edge, where the outputs leave
@@ -208,8 +210,8 @@ def draw():
     y_c1 = y_r1 + R1_L + 2 * HEAD + GAP
     y_r2 = y_c1 + C1 + GAP
     r2 = res_row(c, y_r2, R2_L)
-    y_c2 = y_r2 + R2_L + 2 * HEAD + 0.5          # R2's output via stack keeps 1.34 um from C2's capm
-    y_o = y_c2 + C2 + 0.5 + 1.2
+    y_o = y_r2 + R2_L + 2 * HEAD + 0.2 + CLEAR + PAST + BUS_W / 2
+    y_c2 = y_o + (len(OUT_BUS) - 1) * OUT_PITCH + BUS_W / 2 + PAST + CLEAR + 0.5
     c1, c2 = {}, {}
     for n in ORDER:
         xc = r1[n][0]
@@ -246,31 +248,27 @@ def draw():
         vline(c, "m4", m["x"], y_land, m["y"], STUB_W["m4"])
         via3(c, m["x"], y_land)
         c.label("m3", S[n], plate[0] + 0.3, plate[1] + 0.3)
-    # ---- the output bus's stubs: R2n's top head to OUT_n (met4 beside C2), C2_(n+1)'s plate to OUT_(n+1)
+    # ---- the output bus's stubs: R2n's top head up to OUT_n, C2_(n+1)'s plate down to OUT_(n+1)
     for n in ORDER:
-        xc = r2[n][0]
-        y = mid(r2[n][2])
-        x_lane = snap(col_x(n) + LANE_OUT)
-        via1(c, xc, y, m1=(0.32, 0.32), m2=(0.37, 0.37))
-        hline(c, "m2", x_lane - 0.185, xc + 0.185, y, 0.37)
-        via2(c, x_lane, y, m2=(0.37, 0.37))
-        via3(c, x_lane, y)
-        stub(c, "m4", x_lane, y, outs, OUT[n])
-        stub(c, "m3", xc, c2[n]["m3"][3], outs, OUT[(n + 1) % 4])
+        x, lo, hi = r2[n]
+        stub(c, "m1", x, hi[1], outs, OUT[n])
+        stub(c, "m3", x, c2[n]["m3"][1], outs, OUT[(n + 1) % 4])
     # ---- VSS: the dummies' heads on the boundary shields; the shields from the input bus's upper
     # VSS line to the output bus's lower one
     dummies_to_shields(c, r1)
     dummies_to_shields(c, r2)
-    y0, y1 = max(ins["VSS"]), min(outs["VSS"])
+    y0, y1, y2 = max(ins["VSS"]), min(outs["VSS"]), max(outs["VSS"])
+    y3 = c2[ORDER[0]]["m3"][3] + 1.0
     for k in range(len(ORDER) + 1):
         x = shield_x(k)
-        vline(c, "m3", x, y0 - 0.25, y1 + 0.25, SHIELD_W)
-        via2(c, x, y0, m3=(0.33, 0.5))
-        via2(c, x, y1, m3=(0.33, 0.5))
+        vline(c, "m3", x, y0 - 0.25, y1 + 0.25, SHIELD_W)       # beside R1, C1 and R2
+        vline(c, "m3", x, y2 - 0.25, y3, SHIELD_W)              # beside C2, above the output bus
+        for y in (y0, y1, y2):
+            via2(c, x, y, m3=(0.33, 0.5))
     # the output bus's VSS lines joined at its left end (each line crossed once, by the same stub)
     x = shield_x(0)
-    vline(c, "m3", x, y1, max(outs["VSS"]) + 0.25, SHIELD_W)
-    for y in outs["VSS"][1:]:
+    vline(c, "m3", x, y1, y2, SHIELD_W)
+    for y in outs["VSS"][1:-1]:
         via2(c, x, y, m3=(0.33, 0.5))
     # the bias resistors' heads on VBCORE (met2 to the left edge)
     y_vb = snap((bias["A"][1][1] + bias["A"][1][3]) / 2)
