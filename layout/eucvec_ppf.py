@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """eucvec_ppf, the two-stage RC polyphase filter, drawn with gdstk: writes build/gds/eucvec_ppf.gds.
 
-Floorplan, from the bottom up: the two input couplers side by side; the input bus (met2, VSS A
+Floorplan, from the bottom up: the two input couplers side by side, each a cap_mim_m3_1 under a
+cap_mim_m3_2 (coupler()); the input bus (met2, VSS A
 VSS B VSS), from the gap between the couplers to the right edge; then, at the right edge, four
 phase columns, one a phase in ORDER, each holding from the bottom up its R1 strip, its C1 and its
 R2 strip; the output bus (met2, bottom to top VSS QM QP VSS IM IP VSS, the core's order), which
@@ -31,14 +32,17 @@ usage: eucvec_ppf.py [--out build/gds/eucvec_ppf.gds]
 """
 import argparse
 
-from prims import Cell, column, hline, mim, res_high_po, snap, tap_strip, via1, via2, via3, vline, write
+import gdstk
+
+from prims import Cell, column, hline, res_high_po, snap, tap_strip, via1, via2, via3, vline, write
 
 # ---- the schematic's sizes (spice/eucvec_ppf.spice) ------------------------------------------------
 R_W = 2.85                 # R1 and R2: res_high_po_2p85
 R1_L, R2_L = 7.7, 16.67    # 1 kohm, 2 kohm
 RB_W, RB_L = 0.35, 10.0    # the bias resistors XRBA, XRBB: res_high_po_0p35
 C1, C2 = 8.02, 6.74        # square MIMs, 135 fF and 96 fF
-CX_W, CX_L = 38.0, 53.29   # the couplers XCA, XCB (capm at most 40 um across one side)
+CX_W, CX_L = 38.0, 26.55   # each coupler a stack: cap_mim_m3_1 (XCA, XCB) under cap_mim_m3_2 (XCA2, XCB2)
+CX_SHIFT = 0.54            # capm2 this far up from capm, clear of the m3_1's via3 row (capm2 keeps via3 out)
 HEAD = 2.16                # poly past each end of a resistor body, holding the contact slots
 
 # ---- the phases: stage 1 takes A A B B; output n takes R from n and C from n - 1 -----------------
@@ -81,6 +85,55 @@ def col_x(n):
 
 def mid(box):
     return snap((box[1] + box[3]) / 2)
+
+
+# layers that prims does not draw: the second MIM (capm2 between met4 and met5)
+UPPER = {"capm2": (97, 44), "via4": (71, 44), "m5": (72, 20)}
+
+
+def rect2(c, layer, x0, y0, x1, y1):
+    lay, dt = UPPER[layer]
+    c.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=lay, datatype=dt))
+
+
+def coupler(c, x0, y0, x_link):
+    """One input coupler as two MIMs stacked on one footprint, so that the bottom plate that faces
+    the substrate (met3, on the filter's side) has half the area of a single cap_mim_m3_1 of the
+    same value. The m3_1: capm of CX_W x CX_L at (x0, y0), the met3 plate around it by 0.5, its
+    top-plate via3 row along capm's lower edge. The met4 over both is the m3_1's top plate and the
+    m3_2's bottom plate (the s2d's side). The m3_2: capm2 of the same size CX_SHIFT higher, clear
+    of the via3 row; its via4 row along capm2's upper edge under a met5 strap, which joins the met3
+    plate beyond capm2 at x_link (via4 and via3 through a met4 island 1.34 um from capm2). Magic
+    counts met4 over the met3 plate and met5 over met4 as wiring between the two nets, in parallel
+    with the 4 pF (about 2 %), which capm and capm2 screen in silicon. Returns the met3 plate's
+    box (its tab up to the island included) and the met4 box."""
+    w, l = CX_W, CX_L
+    c.rect("capm", x0, y0, x0 + w, y0 + l)
+    ya, yb = y0 + CX_SHIFT, y0 + CX_SHIFT + l                 # capm2
+    rect2(c, "capm2", x0, ya, x0 + w, yb)
+    xs = column(x0, x0 + w, 0.2, 0.2, 0.14)
+    yv3 = snap(y0 + 0.24)
+    for x in xs:
+        c.rect("via3", x - 0.1, yv3 - 0.1, x + 0.1, yv3 + 0.1)
+    m4 = (x0 - 0.14, yv3 - 0.165, x0 + w + 0.14, yb + 0.14)
+    c.rect("m4", *m4)
+    x4 = column(x0, x0 + w, 0.8, 0.8, 0.2)
+    yv4 = snap(yb - 0.2 - 0.4)
+    for x in x4:
+        rect2(c, "via4", x - 0.4, yv4 - 0.4, x + 0.4, yv4 + 0.4)
+    rect2(c, "m5", min(x4) - 0.71, yv4 - 0.71, max(x4) + 0.71, yv4 + 0.89)
+    # the link: met5 -> via4 -> met4 island -> via3 -> the met3 plate's tab
+    yi = snap(yb + 1.34 + 0.05)                               # the island's lower edge
+    x_link = snap(x_link)
+    c.rect("m4", x_link - 0.59, yi, x_link + 0.59, yi + 2.2)
+    yl4 = yi + 1.6                                            # via4 in the island's upper part
+    rect2(c, "via4", x_link - 0.4, yl4 - 0.4, x_link + 0.4, yl4 + 0.4)
+    rect2(c, "m5", x_link - 0.8, yv4 - 0.71, x_link + 0.8, yl4 + 0.71)
+    via3(c, x_link, yi + 0.35)
+    m3 = (x0 - 0.5, y0 - 0.5, x0 + w + 0.5, y0 + l + 0.5)
+    c.rect("m3", *m3)
+    c.rect("m3", x_link - 0.25, m3[3], x_link + 0.25, yi + 0.6)
+    return (m3[0], m3[1], m3[2], yi + 0.6), m4
 
 
 def lane(size):
@@ -198,9 +251,10 @@ def draw():
     # ---- the couplers XCA (INP to A) and XCB (INN to B): one pair, side by side, the same way up
     cx = {}
     for name, top, x0 in (("XCA", "INP", X_CX[0]), ("XCB", "INN", X_CX[1])):
-        m3, m4 = mim(c, x0, 1.0, CX_W, CX_L, cuts="row")
-        xs, ys = (m4[0] + m4[2]) / 2, (m4[1] + m4[3]) / 2
-        vline(c, "m4", xs, 0.0, ys, 0.5)                 # the top plate down to the bottom edge
+        x_link = x0 - 0.5 + CX_STUB if name == "XCA" else x0 + CX_W + 0.5 - CX_STUB
+        m3, m4 = coupler(c, x0, 1.0, x_link)
+        xs = (m4[0] + m4[2]) / 2
+        vline(c, "m4", xs, 0.0, m4[1], 0.5)              # the s2d's plate down to the bottom edge
         c.label("m4", top, xs, 0.25)
         cx[name] = m3
     y_in = cx["XCA"][3] + CLEAR + PAST + BUS_W / 2

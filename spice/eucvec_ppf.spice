@@ -1,9 +1,12 @@
 * eucvec_ppf: two-stage staggered RC polyphase filter, I and Q from the s2d (Q leads I by 90 deg)
 .subckt eucvec_ppf INP INN IP IM QP QM VBCORE VSS
-* --- XCA, XCB: MIM couplers of 45x45 um's area, 4.1 pF: 39 ohm at 1 GHz against the ~270 ohm input
-*     a side; drawn 38 x 53.29 um, since capm may not exceed 40 um on both sides (capm.6)
-XCA INP A sky130_fd_pr__cap_mim_m3_1 w=38 l=53.29
-XCB INN B sky130_fd_pr__cap_mim_m3_1 w=38 l=53.29
+* --- XCA+XCA2, XCB+XCB2: MIM couplers, 4.1 pF: 39 ohm at 1 GHz against the ~270 ohm input a side;
+*     each a cap_mim_m3_1 under a cap_mim_m3_2 of the same 38 x 26.55 um, so the met3 plate that
+*     faces the substrate on A (B) is half the area of one 4.1 pF MIM (m3_2: met5 top plate first)
+XCA INP A sky130_fd_pr__cap_mim_m3_1 w=38 l=26.55
+XCA2 A INP sky130_fd_pr__cap_mim_m3_2 w=38 l=26.55
+XCB INN B sky130_fd_pr__cap_mim_m3_1 w=38 l=26.55
+XCB2 B INN sky130_fd_pr__cap_mim_m3_2 w=38 l=26.55
 * --- XRBA, XRBB: A and B, so every output, at VBCORE (the core's gate level) through 11 kohm; no DC
 XRBA VBCORE A VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XRBB VBCORE B VSS sky130_fd_pr__res_high_po w=0.35 l=10
