@@ -40,7 +40,7 @@ from prims import Cell, column, hline, res_high_po, snap, tap_strip, via1, via2,
 R_W = 2.85                 # R1 and R2: res_high_po_2p85
 R1_L, R2_L = 7.7, 16.67    # 1 kohm, 2 kohm
 RB_W, RB_L = 0.35, 10.0    # the bias resistors XRBA, XRBB: res_high_po_0p35
-C1, C2 = 8.02, 6.74        # square MIMs, 135 fF and 96 fF
+C1, C2 = 7.5, 7.2          # square MIMs, 118 fF and 109 fF
 CX_W, CX_L = 38.0, 26.55   # each coupler a stack: cap_mim_m3_1 (XCA, XCB) under cap_mim_m3_2 (XCA2, XCB2)
 CX_SHIFT = 0.54            # capm2 this far up from capm, clear of the m3_1's via3 row (capm2 keeps via3 out)
 HEAD = 2.16                # poly past each end of a resistor body, holding the contact slots
