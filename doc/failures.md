@@ -613,3 +613,89 @@ circuit over the decoder's vector rows, and the kit's DC limits at 90 C.
   down; the pair laws are not it. The quadrant's sign pattern moves the Miller loading of the
   PPF's outputs through the pairs' gate-drain capacitance, which the model's PPF fit (quadrant 0
   alone) does not see: a suspicion, not shown.
+
+## The other four leaves drawn
+
+Each leaf by its own gdstk script and checked in its own configuration of kind analog
+(`signoff run signoff/eucvec_LEAF.toml`); the layout notes are in doc/design_notes.md.
+
+- **s2d: rpm.1a on a narrow resistor.** A 0.35 um res_high_po with rpm 0.2 um around it is 0.75 um
+  wide, under rpm's least 1.27 um, and the core's head slots (0.265 um from the edge) leave none on
+  a 0.35 um strip. Fix: prims.res_high_po keeps its slots 0.08 um from the edge on the narrow
+  widths and widens rpm to 1.27 um. Run: signoff's DRC on a scratch configuration, then
+  `signoff run signoff/eucvec_s2d.toml --only drc,lvs`.
+- **s2d: 0.155 um cuts (via.1a, via.5a).** Via centres computed as box midpoints fell off the 5 nm
+  grid, and each edge snapped on its own. Fix: prims' vias put their centre on the grid first (the
+  core's GDS unchanged, polygon for polygon).
+- **s2d: LVS, 8 nfet groups against 4.** The dummies' outer strips had lost their via columns
+  along with their strap entries, so the dummies floated. Fix: every column drawn, only those
+  that carry current listed.
+- **s2d: XRS at w 6 um** has no fixed-width name in Magic. Fix: w 5.73 l 4.335, the same 318 ohm;
+  blk_s2d's NF, S11 and gain unchanged to the fourth digit at the three corners (schematic).
+- **Buffer: LVS, 3 nfet groups against 2.** The drawn dummy gates were not in the schematic, and
+  LVS does not drop a dummy whose source and drain are one net. Fix: XMDF and XMDS in
+  spice/eucvec_buf.spice, as drawn.
+- **Buffer: three via2 cuts for 1.27 mA** (ratio 1.14, density bench at ff_hot) where each m3 drop
+  lands on the sinks' output line. Fix: 4 x 2 cuts, ratio 3.0; the whole circuit moved by under
+  0.0004 in every figure.
+- **Bias: C3, the DAC stack's margin.** Cause: VCAS stood on 25 uA times a poly resistor, and XMP4
+  ran short at 1.62 V (84 uA), so XRCM's drop and VBCORE fell. Attempts (scratch DC runs of the 64
+  states, then the states bench with 8 samples): (1) an LVT follower of VBN in place of XRCS: the
+  unit's margin flat over the corners, but ss 1.62 V 85 C bound by the cascode at 91 mV (XMP4
+  starved); (2) an LVT follower in place of XRCM: worse cold (67 mV at ss_cold); (3) XMP4 at 38, 48
+  and 64 fingers: the cascode at ss 1.62 V 85 C from 93 to 125 mV, but the tails at 0.94-1.10 V at
+  ff_hot; (4) the first candidate: 126 mV at ss_cold, 97.6 with mismatch; (5) XMC1 at a lower
+  density, about 6 uA in XMK: 102.8 with mismatch at ss_cold; (6) XMK at 360 um: 137 nominal, 108.3
+  with mismatch, kept (XMP4 at 1.375 times its share). After: at least 100 mV with mismatch at the
+  three CI corners (row dac_margin_mismatch) and at eleven of the twelve crossings. **Still short
+  at ss 1.62 V 85 C: 102.9 mV nominal, 73.0 with mismatch**: VBCORE sits 0.06 V below VDD, so the
+  tails cannot rise and any upward spread of the unit's Vds comes out of the cascode's; giving
+  the unit less margin there breaks ss_cold's row. Listed in signoff/pending.
+- **Bias: a scratch run on a few states overstated the margin with mismatch** (each netlist draws
+  its own samples: 111 mV there, 97.6 on the states bench). Candidates were judged on the states
+  bench from then on.
+- **Bias: DRC and LVS of the first drawing.** The 1.5625 um finger is off the grid (vias and m2
+  came out wrong: every row's y snapped); capm.11 (1.34 um from other m3: MIMs moved 1.5 um
+  clear); via2 pads notched on 0.3 um m3 columns (columns 0.5 um); a three-cut supply stack
+  shorted VBCORE to VSS (2 x 2 via1 and 2 via2 in its place); an li gate line stopped short of
+  XMK's first gate (VBN missing it). Each fixed and run again through `signoff run
+  signoff/eucvec_bias.toml`.
+- **The decoder's table moved with the bias.** After the bias's change signoff's rebuilt check
+  failed: the table measured at tt gave T[1] 125, T[6] 85, T[8] 64, T[10] 44 against the committed
+  126, 86, 65, 45. Fix: `make generated`; the logic bench's law file, the example die and the model
+  cards follow.
+- **PPF: capm.6.** A MIM may not exceed 40 um on both sides: the 45 x 45 um couplers failed. Fix:
+  38 x 53.29 um (the same area), later each coupler a cap_mim_m3_1 under a cap_mim_m3_2 of 38 x
+  26.55 um.
+- **PPF: coupling imbalance 0.525 fF** (limit 0.5) with the phases side by side: neighbouring
+  phases' heads and plates coupled about 0.5 fF each, and the wrap-round pair is never adjacent.
+  Fix: a dummy strip beside every active strip and a VSS met3 shield between the phases: 0.00005 fF.
+- **PPF: the E3 test read 1.02 % on C2** with six cuts across the plate's middle. Fix: four cuts
+  along the lower edge of capm: 0.33 %, and the extracted-against-schematic phase at ff_hot from
+  0.238 to 0.133 deg.
+- **scripts/merge_parallel.py refused a leaf with no transistors** (make layout stopped on the
+  PPF). Fix: such a leaf is copied whole; a netlist with no device at all still fails.
+- **ngspice: `destroy all` removed a loop counter** (benches/ppf_iq.sp): defined after the first op,
+  it lived in a plot that destroy removed. Fix: defined after `destroy all`.
+- **A resistor drawn at the wrong length in the layout alone is caught by LVS.** The plan expected
+  only a simulated row to catch it; signoff's LVS compares each resistor's length to 1 % (XR23
+  drawn 15.67 um: "L=16.67 in the schematic and L=15.67 in the layout"). The fault ppf_r23_short is
+  kept with fails = "lvs"; a slip that LVS cannot see, the output bus's VSS shield one line off
+  (ppf_out_shield_slip), is caught by the row ppf_extraction_phase.
+- **PPF: about 1 dB of NF from its wiring** against the plan's 0.5 dB for all four leaves. With
+  all five leaves extracted the noise bench gave 11.59 / 9.61 / 13.01 dB (tt / ss_cold / ff_hot)
+  against 10.50 / 8.68 / 11.85 with the core alone extracted; at tt the PPF lost 1.44 dB of signal
+  to wiring, about 1.0 dB of it on its buses (met2, about 80 um, a partner on one side and VSS on
+  the other). Attempts: (1) the buses' pitch 0.6 to 1.2 um, 1.8 and 2.4 um and narrower lines
+  (first drawing); (2) phase columns, each holding its R1, C1, R2 and the next phase's C2, so that
+  every S node stays in its column and the rotation rides on the output bus: 11.26 / 9.32 / 12.66
+  dB; (3) the output bus between R2 and C2 and the input bus from the couplers' gap alone: 11.21 /
+  9.28 / 12.61 dB; (4) each coupler as a cap_mim_m3_1 under a cap_mim_m3_2, halving the met3 plate
+  that faces the substrate on A and B (A to VSS 47 to 35 fF): 11.15 / 9.22 / 12.55 dB. Still
+  0.65 / 0.54 / 0.70 dB over the core-alone figures against the 0.5 dB budget; the NF row (15 dB) is
+  met with 2 dB to spare. Listed in signoff/pending.
+- **PPF: the quadrature moved with the new bias and the drawn load.** With the bias's new VBCORE
+  and all leaves extracted the PPF's Q/I phase fell 0.3 to 0.7 deg at every corner (its share of
+  the RMS phase error 0.32 / 0.90 / 0.82 deg). Fix: the stages centred again on the drawn core's
+  gate load, C1 8.02 to 7.5 um and C2 6.74 to 7.2 um (a sweep of 13 pairs, `signoff sim
+  signoff/eucvec_ppf.toml ppf --corner tt,ss_cold,ff_hot`): 0.33 / 0.25 / 0.19 deg.
