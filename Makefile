@@ -199,7 +199,7 @@ oprange: layout
 # the table alone, from the runs that make oprange left
 oprange-table:
 	@status=0; \
-	{ echo "# eucvec operating range: the rows against IREF and the ITEST level (ngspice; eucvec_vm extracted, the other blocks schematic)"; \
+	{ echo "# eucvec operating range: the rows against IREF and the ITEST level (ngspice; the five leaves extracted)"; \
 	  echo; echo "Made by make oprange ($(OPR_CONFIG)), $$(cat build/oprange/made), one run a value:"; \
 	  echo; echo "    $(SIGNOFF) sim $(OPR_CONFIG) $(OPR_BENCHES) --corner tt_irefI,ss_cold_irefI,ff_hot_irefI -j $(OPR_JOBS) --out $(OPR_RUNS)/irefI   (I = $(OPR_IREF) uA)"; \
 	  echo "    $(SIGNOFF) sim $(OPR_CONFIG) itest --corner tt_itestV,ss_cold_itestV,ff_hot_itestV -j $(OPR_JOBS) --out $(OPR_RUNS)/itestV   (V = $(OPR_ITEST) V)"; \
@@ -241,7 +241,7 @@ crossings: build
 	$(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(VDDC_BENCHES)) --corner $(VDDC_CORNERS) \
 	  -j $(CROSS_JOBS) --out $(CROSS_RUNS)/vddc > build/crossings/vddc.log 2>&1 || status=1; \
 	wall=$$(( $$(date +%s) - start )); \
-	{ echo "# eucvec crossings: every figure at every crossing (ngspice; eucvec_vm extracted, the other blocks schematic)"; \
+	{ echo "# eucvec crossings: every figure at every crossing (ngspice; the five leaves extracted)"; \
 	  echo; echo "Made by make crossings ($(CROSS_CONFIG)) on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), $$wall s at -j $(CROSS_JOBS):"; \
 	  echo; echo "    $(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(CROSS_BENCHES)) --corner $(CROSS_CORNERS) -j $(CROSS_JOBS) --out $(CROSS_RUNS)/corners"; \
 	  echo "    $(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(VDDC_BENCHES)) --corner $(VDDC_CORNERS) -j $(CROSS_JOBS) --out $(CROSS_RUNS)/vddc"; \
