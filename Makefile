@@ -7,6 +7,8 @@
 #   make crossings  each block's shortest bench and the whole circuit's benches at the specification's
 #                   crossings (outside CI); the table of every figure in build/crossings/crossings.md
 #   make montecarlo 100 mismatch samples of the states bench at tt and ss_cold (outside CI)
+#   make leafcost   what each drawn leaf's extraction costs: states, hd3 and noise with the core and one
+#                   other leaf extracted, at the three corners (outside CI); build/leafcost/leafcost.md
 #   make plots      the datasheet's pictures in doc/plots (the layout, with KLayout's Python module)
 #   make cards      the Verilog-A model's cards at the three corners (model/cards), from the model bench
 #   make records    long records on the model: all 64 x 64 word transitions, the band 0.9-1.1 GHz
@@ -23,7 +25,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
 comma := ,
 
-.PHONY: all build deps docdeps gmid gen dec model cards records layout states test pytest signoff generated crossings montecarlo plots flow datasheet oprange oprange-table clean
+.PHONY: all build deps docdeps gmid gen dec model cards records layout states test pytest signoff generated crossings montecarlo leafcost plots flow datasheet oprange oprange-table clean
 
 all: build states
 
@@ -253,6 +255,32 @@ crossings: build
 	} > $(CROSS_TABLE) 2>&1 || status=1; \
 	grep -q "^TABLE FAILED" $(CROSS_TABLE) && status=1; \
 	cat $(CROSS_TABLE); echo "written to $(CROSS_TABLE); exit status $$status"; exit $$status
+
+# Each leaf's cost (outside CI): the whole circuit's states, hd3 and noise benches at the three CI
+# corners with the core alone extracted, then with the core and one other leaf extracted (the rest
+# from their schematics, which hold no wire loads once a leaf is drawn). scripts/leafcost.py writes
+# each run's configuration into build/leafcost (signoff/eucvec.toml with the other leaves' layout
+# keys left out); scripts/crossings.py tabulates every figure into build/leafcost/leafcost.md.
+# Exit 1 if a run fails to give its figures.
+LEAFCOST_SETS := core=eucvec_vm s2d=eucvec_vm+eucvec_s2d ppf=eucvec_vm+eucvec_ppf buf=eucvec_vm+eucvec_buf bias=eucvec_vm+eucvec_bias
+LEAFCOST_BENCHES := states,hd3,noise
+LEAFCOST_JOBS ?= 3
+leafcost: build
+	@rm -rf build/leafcost build/signoff/leafcost && mkdir -p build/leafcost
+	@$(PYTHON) scripts/leafcost.py signoff/eucvec.toml build/leafcost $(LEAFCOST_SETS)
+	@status=0; start=$$(date +%s); for set in $(foreach s,$(LEAFCOST_SETS),$(firstword $(subst =, ,$(s)))); do \
+	  echo "signoff sim: $(LEAFCOST_BENCHES) with the leaves of $$set extracted"; \
+	  $(SIGNOFF) sim build/leafcost/$$set.toml $(subst $(comma), ,$(LEAFCOST_BENCHES)) --corner tt,ss_cold,ff_hot --samples 0 \
+	    -j $(LEAFCOST_JOBS) --out build/signoff/leafcost/$$set > build/leafcost/$$set.log 2>&1 || status=1; \
+	done; wall=$$(( $$(date +%s) - start )); \
+	{ echo "# eucvec: each leaf's cost, the core extracted with one other leaf (ngspice)"; \
+	  echo; echo "Made by make leafcost on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), $$wall s at -j $(LEAFCOST_JOBS); extracted: $(LEAFCOST_SETS)"; \
+	  for set in $(foreach s,$(LEAFCOST_SETS),$(firstword $(subst =, ,$(s)))); do \
+	    echo; echo "## $$set"; echo; \
+	    $(PYTHON) scripts/crossings.py build/signoff/leafcost/$$set:$(LEAFCOST_BENCHES):tt,ss_cold,ff_hot || echo "TABLE FAILED"; \
+	  done; } > build/leafcost/leafcost.md 2>&1 || status=1; \
+	grep -q "^TABLE FAILED" build/leafcost/leafcost.md && status=1; \
+	cat build/leafcost/leafcost.md; echo "written to build/leafcost/leafcost.md; exit status $$status"; exit $$status
 
 # The decoder's layout (flow/run.sh): rtl/eucvec_dec.sv through ORFS on sky130hd into build/flow,
 # then OpenSTA at the slow and fast views; prints route_violations and the setup and hold slack at
