@@ -9,7 +9,7 @@
 #   make montecarlo 100 mismatch samples of the states bench at tt and ss_cold (outside CI)
 #   make leafcost   what each drawn leaf's extraction costs: states, hd3 and noise with the core and one
 #                   other leaf extracted, at the three corners (outside CI); build/leafcost/leafcost.md
-#   make plots      the datasheet's pictures in doc/plots (the layout, with KLayout's Python module)
+#   make plots      the datasheet's pictures of the five drawn leaves in doc/plots (KLayout's Python module)
 #   make cards      the Verilog-A model's cards at the three corners (model/cards), from the model bench
 #   make records    long records on the model: all 64 x 64 word transitions, the band 0.9-1.1 GHz
 #   make flow       the decoder through the kit's stock ORFS flow and its timing at each corner, in
@@ -140,10 +140,12 @@ signoff: build
 
 test: pytest signoff
 
-# The datasheet's pictures: the drawn core, rendered with KLayout's Python module ($PYTHON_EXE)
+# The datasheet's pictures: each drawn leaf, rendered with KLayout's Python module ($PYTHON_EXE)
 PYTHON_EXE ?= python3
 plots: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/eucvec_vm.gds doc/plots/eucvec_vm_layout.png
+	@status=0; for leaf in $(DRAWN); do \
+	  $(PYTHON_EXE) scripts/plot_layout.py build/gds/$$leaf.gds doc/plots/$${leaf}_layout.png || status=1; \
+	done; exit $$status
 
 # The datasheet's curves (outside CI): one signoff sim run of the states, band, hd3, hd3_states and noise_stages
 # benches at the three corners, nominal (no mismatch samples), then scripts/plots.py reads its run

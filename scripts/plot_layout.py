@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Render the drawn core's GDS to a small PNG for the datasheet, with KLayout's Python module.
+"""Render a drawn leaf's GDS to a small PNG for the datasheet, with KLayout's Python module.
 
 Run with the interpreter that has it: $PYTHON_EXE scripts/plot_layout.py [GDS] [PNG]
 (make plots). The kit's layer colours; the PNG carries a tEXt chunk naming this generator.
