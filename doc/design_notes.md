@@ -417,14 +417,23 @@ leads the one before by 90 deg, so **Q leads I by 90 deg**: the phase of (QP - Q
 +90 deg. Because both phases of stage 1 are driven together, the error is all phase: the I and Q
 amplitudes stay equal.
 
-**Staggered poles, 1.18 GHz (stage 1) and 0.83 GHz (stage 2).** Each stage nulls the image (the
+**Staggered poles, 1.35 GHz (stage 1) and 0.73 GHz (stage 2).** Each stage nulls the image (the
 unwanted sequence) at its own pole, and the pair holds it over the kit's RC spread: at ss_cold R
-and C are high and RC is about +25 %; at ff_hot they are low, about -20 %. The poles were placed
-by measurement in blk_ppf. The planned 0.80 / 1.25 GHz gave 1.41 deg at tt but 0.17 / 0.36 deg at
-ss_cold / ff_hot, so the poles were drawn in to balance the three corners at 0.83-0.91 deg (Design
-failures, "Input chain, first cut"). The quadrature margin is small: a resize that came out 2 %
-high moved ss_cold from 0.95 to 1.24 deg (Design failures, "Input chain, attempt 2"). Any change to
-the PPF is therefore rechecked at every corner.
+and C are high and RC is about +25 %; at ff_hot they are low, about -20 %. The poles were first
+placed at 1.18 / 0.83 GHz by measurement in blk_ppf, with the planned 0.80 / 1.25 GHz giving 1.41
+deg at tt but 0.17 / 0.36 deg at ss_cold / ff_hot (Design failures, "Input chain, first cut"). The
+quadrature margin is small: a resize that came out 2 % high moved ss_cold from 0.95 to 1.24 deg
+(Design failures, "Input chain, attempt 2"). Once the PPF was drawn and the bias's VBCORE moved
+(C3), the stages were centred again on the drawn core's gate load with all five leaves extracted:
+C1 8.02 to 7.5 um and C2 6.74 to 7.2 um, a sweep of 13 pairs with `signoff sim
+signoff/eucvec_ppf.toml ppf --corner tt,ss_cold,ff_hot`, for the least share of the RMS phase
+error at the three corners from the Q/I ratio at the core's gates (0.33 / 0.25 / 0.19 deg, was
+0.32 / 0.90 / 0.82; Design failures, "The other four leaves drawn"). The wider stagger puts the
+ripple's peak at nominal passives: blk_ppf's own load gives 2.6 deg of quadrature error at the
+crossings with typical passives and 0.02 to 0.18 deg where the passives move with the
+temperature (make crossings on e285938). That centring judged the PPF's ratio alone, not the
+whole circuit's phase error (design review F1). Any change to the PPF is therefore rechecked at
+every corner.
 
 **Impedance: R1 1 kohm, R2 2 kohm.** Node A feeds two R1 and two C1, so the input is about R1/4 a
 side. It is in parallel with the s2d's output resistance, which blk_ppf models as 480 ohm on INP
@@ -441,12 +450,12 @@ MIM (~2 fF/um2, + 0.19 fF/um of perimeter):
 
 | device | size | value | reason |
 |---|---|---|---|
-| XCA, XCB | MIM 45 x 45 um | 4.08 pF | 39 ohm at 1 GHz in series with the ~270 ohm input a side. 30 x 30 um cost 0.35 dB of s2d-to-I gain (Design failures, "Input chain, first cut") |
+| XCA+XCA2, XCB+XCB2 | cap_mim_m3_1 under cap_mim_m3_2, each 38 x 26.55 um | 4.1 pF | 39 ohm at 1 GHz in series with the ~270 ohm input a side. 30 x 30 um cost 0.35 dB of s2d-to-I gain (Design failures, "Input chain, first cut"); the stack halves the met3 plate that faces the substrate on A and B (47 to 35 fF on A) |
 | XRBA, XRBB | res_high_po 0.35/10 | 10.9 kohm at tt | bias from VBCORE. No DC current flows in the PPF, so every output sits at VBCORE. With the coupler and the stage the pole is about 50 ns (3.3 MHz); 11 kohm is 40 times the ~270 ohm input a side |
-| XR10-XR13 | res_high_po 2.85/7.7 | R1 = 1000 ohm | stage 1 with C1: 1/(2 pi R1 C1) = 1.18 GHz (arithmetic) |
-| XC10-XC13 | MIM 8.02 x 8.02 um | C1 = 135 fF | |
-| XR20-XR23 | res_high_po 2.85/16.67 | R2 = 2000 ohm | stage 2 with C2: 0.83 GHz (arithmetic) |
-| XC20-XC23 | MIM 6.74 x 6.74 um | C2 = 96 fF | |
+| XR10-XR13 | res_high_po 2.85/7.7 | R1 = 1000 ohm | stage 1 with C1: 1/(2 pi R1 C1) = 1.35 GHz (arithmetic) |
+| XC10-XC13 | MIM 7.5 x 7.5 um | C1 = 118 fF | |
+| XR20-XR23 | res_high_po 2.85/16.67 | R2 = 2000 ohm | stage 2 with C2: 0.73 GHz (arithmetic) |
+| XC20-XC23 | MIM 7.2 x 7.2 um | C2 = 109 fF | |
 
 The resistors are 2.85 um wide for matching. The netlist gave 0.4 % for R2 and 0.6 % for R1 from a
 body coefficient of 0.036/sqrt(WL). That expression with the drawn sizes gives 0.52 % for R2 and
@@ -466,6 +475,7 @@ power-up story is in Design failures, "Power-up settling".
 |---|---|---|
 | I/Q phase error with the poles at 0.80 / 1.25 GHz | 1.41 deg at tt, 0.17 at ss_cold, 0.36 at ff_hot | blk_ppf |
 | I/Q phase error with the poles at 0.83 / 1.18 GHz | 0.83-0.91 deg over the three corners | blk_ppf |
+| the PPF's share of the RMS phase error with the poles at 0.73 / 1.35 GHz, drawn, at the drawn core's gates (five leaves extracted) | 0.33 / 0.25 / 0.19 deg (tt / ss_cold / ff_hot) | ppf (signoff/eucvec_ppf.toml), CI job on cf0c1a8 |
 | s2d-to-I gain lost with 30 x 30 um couplers | 0.35 dB | blk_s2d (Design failures) |
 | core pairs unbalanced after power-up, bias resistors 20 kohm / 11 kohm | until 0.81 / 0.64 us at ss_cold | powerup |
 | cost of the 11 kohm bias resistors | 0.04 dB of NF, 0.07 dB of HD3 at tt | noise and hd3 (Design failures, "Power-up settling") |
@@ -548,8 +558,9 @@ drive these pins with the decoder's per-state vectors, or join the decoder in d_
 common-gate device's 50 ohm input; the top has no termination resistor. The tester holds ITEST at
 0.6 V. VDDC is the same rail as VDD and feeds only the core's loads, so that the in-circuit tail
 current can be read. Each net between the blocks (s2d to PPF, PPF to core, core to buffer)
-carries an estimated 15 fF of wire load, about 100-150 um of met2/met3. The core's own wire-load
-estimates left its netlist when it was drawn, since its extraction supplies them.
+carries an estimated 15 fF of wire load, about 100-150 um of met2/met3, until the top is drawn.
+Each leaf's own wire-load estimates left its netlist when it was drawn, since its extraction
+supplies them.
 
 
 
@@ -603,6 +614,30 @@ OUTN and 40 fF on OUTP in all; the two outputs' time constants nearly match (450
 ohm x 40 fF), so the balance improved. 351 straps listed; least ratio 1.41 (the N1-N2 load link,
 m2 1.2 um with 18 via1).
 
+### eucvec_ppf, the polyphase filter
+
+87.9 x 100.4 um. From the bottom up: the two input couplers side by side, each a cap_mim_m3_1 under
+a cap_mim_m3_2 of 38 x 26.55 um (the same 4.1 pF with half the met3 plate facing the substrate:
+A to VSS 47 to 35 fF); the input bus (met2, VSS A VSS B VSS) from the gap between the couplers;
+the bias resistors XRBA and XRBB (0.35 x 10 um) beside the columns, from VBCORE; then four phase
+columns, one a phase, each holding from the bottom up its R1 strip, its C1 and its R2 strip, with
+the stage-2 capacitor that its S node drives (C2 of the next phase) above the output bus. Each
+stage-1 output S_n stays inside its column (R1's top head, C1's plate, R2's bottom head and
+C2_(n+1)'s top plate through short via stacks); the rotation rides on the output bus, where every
+line spans every column and every stub crosses all the lines with a via on its own line only, so
+each phase has the same wires and crossings and no wrap-round wire is longer. The output bus
+(met2, bottom to top VSS QM QP VSS IM IP VSS, 1.2 um pitch) leaves at the right edge in the core's
+order. Every active strip has a dummy strip on each side (three strips a column, one
+orientation), and a VSS met3 shield runs up each column boundary: with the phases side by side and
+no shield the outputs' coupling imbalance read 0.525 fF, with the shields 0.00005 fF. The eight
+small MIMs take their top-plate contact on one row of four via3 cuts along capm's lower edge under
+a narrow met4 strap, the same on all eight (design review E3: 0.33 % on C2 in the lone-MIM test).
+No DC current flows in the PPF, so it lists no straps for the density check. Its extraction
+holds 353 fF of wiring capacitance in all; against the schematic, the Q/I phase at the core's gates
+moves by 0.11 / 0.06 / 0.15 deg and the amplitude by 0.013 / 0.011 / 0.011 dB (CI job on
+cf0c1a8), and the PPF's drawing costs 0.56 to 0.65 dB of the whole circuit's NF and 0.9 dB of its
+gain (make leafcost on a037d16).
+
 ### eucvec_buf, the output buffer
 
 24.8 x 33.7 um. The sinks XMSP and XMSN on eight rows of 26 gates of 1.56 x 0.5 um (the kit's
@@ -634,6 +669,339 @@ via2 cuts where the upper VSS tap lands, each tap listed with its whole row's cu
 
 Tables of runs that the design failures and the review table cite, kept here whole. Each says
 which commit and command made it and which netlists it simulated.
+
+### The crossings with the five leaves extracted (commit e285938, make crossings)
+
+`make crossings CROSS_JOBS=3` on commit e285938, with the Makefile's header text edited and not yet
+committed (588 s); the analog netlists of the CI job on cf0c1a8, five leaves extracted. The
+figures as scripts/crossings.py tabulated them; signoff judged the rows (every locked row met at
+all 12; dac_margin_mismatch missed at ss_hot_lv, 81.07 mV in its sample 3; the stretch HD3 missed
+at ff_cold_hv and at ff_hot's two VDDC skews). Crossings: ss_hot_lv (ss 1.62 V 85 C), ff_cold_hv
+(ff 1.98 V -40 C), sf_tt and fs_tt (1.8 V 27 C), tt_rchigh_hot_lv (tt, passives high, 85 C,
+1.62 V), tt_rclow_cold_hv (tt, passives low, -40 C, 1.98 V), ss_cold_rclow and ff_hot_rchigh (the
+CI extremes with the passives the other way), and ss_cold and ff_hot with VDDC 50 mV above (hi)
+and below (lo) VDD.
+
+#### blk_bias
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| vbn | 0.81264 | 0.80789 | 0.77046 | 0.84184 | 0.78866 | 0.8303 | 0.85271 | 0.7654 |
+| vcas | 1.1645 | 1.0952 | 1.0806 | 1.1778 | 1.1294 | 1.1329 | 1.1555 | 1.1115 |
+| vbin | 1.1742 | 1.1297 | 1.1195 | 1.198 | 1.195 | 1.1223 | 1.1258 | 1.1994 |
+| vbcore | 1.5595 | 1.4829 | 1.5319 | 1.6647 | 1.5545 | 1.5147 | 1.53 | 1.6615 |
+| ibias_ma | 0.35302 | 0.35628 | 0.35635 | 0.35491 | 0.35394 | 0.35545 | 0.34633 | 0.36322 |
+| unit_margin_mv | 139.8 | 166.49 | 156.97 | 153.82 | 146.72 | 157.91 | 135.71 | 178.51 |
+| cas_margin_mv | 135.53 | 301.52 | 271.03 | 255.74 | 180.98 | 260.17 | 180.45 | 355.64 |
+| unit_vds_rep | 0.41984 | 0.35823 | 0.38954 | 0.3919 | 0.42125 | 0.35595 | 0.3446 | 0.43548 |
+| cas_drain_rep | 0.56702 | 0.6478 | 0.66463 | 0.64703 | 0.60919 | 0.60545 | 0.51198 | 0.80232 |
+| tail_rep | 0.7019 | 0.68772 | 0.74517 | 0.75955 | 0.75716 | 0.64736 | 0.61837 | 0.8968 |
+| s2d_src_rep | 0.37141 | 0.37749 | 0.37421 | 0.37519 | 0.42966 | 0.31583 | 0.28142 | 0.47595 |
+
+#### blk_s2d
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| idd_ma | 2.7353 | 3.859 | 3.112 | 3.0273 | 2.5837 | 3.7902 | 3.0327 | 3.2068 |
+| vout_dc | 0.86849 | 1.2077 | 1.0371 | 1.0427 | 0.85785 | 1.2245 | 0.89191 | 1.1802 |
+| voutn_dc | 0.90478 | 0.83569 | 0.95161 | 0.98644 | 0.82492 | 1.088 | 0.9935 | 0.8852 |
+| vs_dc | 0.35552 | 0.36361 | 0.36 | 0.35737 | 0.36088 | 0.35501 | 0.3421 | 0.3787 |
+| s2d_gain_db | 16.515 | 18.967 | 17.41 | 17.186 | 16.005 | 18.588 | 17.838 | 16.656 |
+| s2i_gain_db | 10.614 | 13.098 | 11.526 | 11.306 | 10.112 | 12.792 | 12.066 | 10.716 |
+| s11_db | -11.371 | -10.18 | -11.027 | -10.853 | -10.763 | -10.098 | -10.478 | -10.605 |
+| zin_re | 46.693 | 36.754 | 43.949 | 43.37 | 51.076 | 36.011 | 36.975 | 49.662 |
+| iq_phase_err_deg | 2.6099 | 2.6492 | 2.6483 | 2.6484 | 0.11092 | 0.044328 | 0.020024 | 0.17889 |
+| iq_amp_err_db | 0.00075689 | 0.00091718 | 0.00083109 | 0.00082469 | 6.5211e-06 | 0.0014999 | 0.0015029 | 5.1922e-05 |
+| s2d_cm_db | -28.607 | -26.682 | -34.616 | -37.513 | -43.101 | -31.794 | -25.464 | -26.38 |
+| nf_db | 9.6896 | 6.5059 | 8.2849 | 8.4501 | 9.493 | 7.0369 | 7.6323 | 8.8783 |
+| nf_s2d_db | 5.4716 | 2.9474 | 4.3101 | 4.3436 | 5.1988 | 3.4646 | 3.8824 | 4.5736 |
+| vout_ppd_mv | 319.68 | 318.94 | 319.4 | 319.4 | 319.31 | 319.51 | 319.64 | 319.02 |
+| hd3_dbc | -66.565 | -65.921 | -67.696 | -66.573 | -64.028 | -70.946 | -66.001 | -65.308 |
+
+#### blk_ppf
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| ppf_gain_db | -5.9011 | -5.869 | -5.8842 | -5.8803 | -5.8933 | -5.7958 | -5.7721 | -5.9398 |
+| ppf_q_gain_db | -5.9003 | -5.8681 | -5.8833 | -5.8794 | -5.8932 | -5.7943 | -5.7706 | -5.9396 |
+| iq_phase_deg | 92.609 | 92.648 | 92.648 | 92.648 | 89.888 | 90.043 | 89.978 | 89.821 |
+| iq_phase_err_deg | 2.6087 | 2.6485 | 2.6475 | 2.6475 | 0.1116 | 0.043331 | 0.021707 | 0.1793 |
+| iq_amp_err_db | 0.00084809 | 0.00094568 | 0.00090217 | 0.00090196 | 0.00013586 | 0.001529 | 0.0015331 | 0.00012193 |
+| zin_diff_re | 546.47 | 534.68 | 540.04 | 540.09 | 557.89 | 524.56 | 523.83 | 559.15 |
+
+#### blk_buf
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| buf_idd_ma | 2.2921 | 2.4372 | 2.3946 | 2.3469 | 2.3215 | 2.4086 | 2.2636 | 2.4545 |
+| vout_dc | 0.41591 | 0.8565 | 0.67259 | 0.57811 | 0.47299 | 0.77438 | 0.38041 | 0.88593 |
+| buf_gain_db | -1.5913 | -1.505 | -1.4249 | -1.4874 | -1.5957 | -1.3277 | -1.512 | -1.645 |
+
+#### blk_vm
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|---|
+| vbc | 1.5595 | 1.4829 | 1.5319 | 1.6647 | 1.5545 | 1.5147 | 1.53 | 1.6615 |
+| tail_v | 0.66604 | 0.71617 | 0.75611 | 0.75774 | 0.71805 | 0.67547 | 0.61067 | 0.90848 |
+| dac_i_v | 0.58416 | 0.69634 | 0.71348 | 0.70029 | 0.63067 | 0.65529 | 0.55045 | 0.858 |
+| outdc | 1.2031 | 1.587 | 1.3946 | 1.3941 | 1.1458 | 1.6433 | 1.2867 | 1.4991 |
+| unit_vds | 0.32814 | 0.29143 | 0.31688 | 0.3129 | 0.33129 | 0.28543 | 0.26369 | 0.36329 |
+| unit_vdsat | 0.19076 | 0.12244 | 0.15851 | 0.15828 | 0.18654 | 0.12524 | 0.128 | 0.18287 |
+| cas_vds | 0.20508 | 0.39179 | 0.37003 | 0.34657 | 0.25031 | 0.3552 | 0.24798 | 0.46758 |
+| cas_vdsat | 0.10216 | 0.05649 | 0.077536 | 0.078852 | 0.095878 | 0.061254 | 0.067827 | 0.084554 |
+| steer_mv | 50.944 | 13.112 | 26.566 | 40.82 | 49.066 | 14.651 | 38.778 | 27.131 |
+| route_mv | 81.874 | 19.834 | 42.63 | 57.455 | 87.384 | 20.179 | 60.213 | 50.477 |
+| vm_gain_db | 8.6607 | 10.08 | 9.5392 | 9.5014 | 9.0316 | 9.5183 | 9.252 | 9.429 |
+| itest_ma_i | 1.6237 | 1.5907 | 1.6108 | 1.6132 | 1.6204 | 1.5966 | 1.5887 | 1.6301 |
+| itest_err_pct_i | 0.097743 | 0.24452 | 0.26187 | 0.24177 | 0.16582 | 0.1477 | 0.01338 | 0.52464 |
+| vm_gain_q_db | 8.6607 | 10.08 | 9.5392 | 9.5014 | 9.0316 | 9.5183 | 9.252 | 9.429 |
+| iq_gain_err_db | 3.0725e-06 | 1.1881e-05 | 2.2182e-06 | 3.0268e-06 | 6.4164e-06 | 7.1622e-07 | 2.6939e-06 | 3.4314e-06 |
+| itest_err_pct_q | 0.097743 | 0.24452 | 0.26187 | 0.24177 | 0.16582 | 0.1477 | 0.01338 | 0.52464 |
+| itest_err_pct | 0.097743 | 0.24452 | 0.26187 | 0.24177 | 0.16582 | 0.1477 | 0.01338 | 0.52465 |
+| gain_c127 | 2.7104 | 3.1915 | 2.9989 | 2.9859 | 2.8287 | 2.9917 | 2.9014 | 2.9611 |
+| phase_c127 | -2.9077e-05 | -3.8182e-06 | -8.0925e-06 | -4.4978e-05 | 4.8009e-05 | -4.2453e-05 | 1.4391e-05 | 2.14e-05 |
+| icore_ma_c127 | 1.6253 | 1.5946 | 1.6151 | 1.6171 | 1.6231 | 1.599 | 1.589 | 1.6387 |
+| gm_ms_c127 | 6.9127 | 9.5546 | 8.0151 | 8.0725 | 7.0916 | 9.1997 | 8.6189 | 7.6316 |
+| gain_c112 | 2.6342 | 3.0745 | 2.893 | 2.883 | 2.8037 | 2.87 | 2.7934 | 2.8671 |
+| phase_c112 | -0.044611 | -0.24228 | -0.16404 | -0.16193 | -0.43672 | -0.15407 | -0.13586 | -0.42101 |
+| icore_ma_c112 | 1.4337 | 1.4066 | 1.4247 | 1.4265 | 1.4318 | 1.4105 | 1.4016 | 1.4455 |
+| gm_ms_c112 | 6.5847 | 9.0418 | 7.6044 | 7.6643 | 6.7637 | 8.7208 | 8.2055 | 7.2128 |
+| gain_c96 | 2.511 | 2.9182 | 2.7426 | 2.7351 | 2.682 | 2.7103 | 2.6469 | 2.7264 |
+| phase_c96 | -0.0091852 | -0.55547 | -0.40808 | -0.41854 | -1.9062 | -0.3532 | -0.30708 | -0.81143 |
+| icore_ma_c96 | 1.2293 | 1.2061 | 1.2215 | 1.223 | 1.2276 | 1.2093 | 1.2017 | 1.2394 |
+| gm_ms_c96 | 6.1484 | 8.398 | 7.0772 | 7.137 | 6.3142 | 8.1174 | 7.6758 | 6.6744 |
+| gain_c90 | 2.4527 | 2.8493 | 2.6748 | 2.6681 | 2.6276 | 2.6408 | 2.582 | 2.6614 |
+| phase_c90 | 0.023274 | -0.69131 | -0.515 | -0.53215 | -2.0067 | -0.43953 | -0.38007 | -0.96737 |
+| icore_ma_c90 | 1.1526 | 1.1308 | 1.1453 | 1.1467 | 1.151 | 1.1339 | 1.1267 | 1.1621 |
+| gm_ms_c90 | 5.9588 | 8.1263 | 6.8521 | 6.911 | 6.1167 | 7.8621 | 7.4491 | 6.4454 |
+| gain_c80 | 2.3383 | 2.7198 | 2.546 | 2.5404 | 2.5159 | 2.511 | 2.4595 | 2.5361 |
+| phase_c80 | 0.05208 | -0.94531 | -0.71413 | -0.74442 | -2.1719 | -0.60085 | -0.51505 | -1.2591 |
+| icore_ma_c80 | 1.0247 | 1.0054 | 1.0182 | 1.0194 | 1.0233 | 1.0081 | 1.0017 | 1.0332 |
+| gm_ms_c80 | 5.6073 | 7.6313 | 6.4389 | 6.4953 | 5.7492 | 7.3953 | 7.0315 | 6.0273 |
+| gain_c65 | 2.1195 | 2.483 | 2.3088 | 2.3043 | 2.2954 | 2.2767 | 2.2354 | 2.302 |
+| phase_c65 | -0.081132 | -1.4077 | -1.073 | -1.1276 | -2.4065 | -0.8942 | -0.75738 | -1.7922 |
+| icore_ma_c65 | 0.8328 | 0.81712 | 0.82756 | 0.82847 | 0.8316 | 0.81931 | 0.81404 | 0.83972 |
+| gm_ms_c65 | 4.9851 | 6.7731 | 5.7162 | 5.7662 | 5.0976 | 6.5821 | 6.2945 | 5.3039 |
+| gain_c64 | 2.1027 | 2.465 | 2.2908 | 2.2863 | 2.2782 | 2.2591 | 2.2185 | 2.2841 |
+| phase_c64 | -0.097824 | -1.4428 | -1.1001 | -1.1565 | -2.4207 | -0.91644 | -0.77564 | -1.8327 |
+| icore_ma_c64 | 0.82 | 0.80457 | 0.81485 | 0.81574 | 0.81882 | 0.80672 | 0.80153 | 0.82682 |
+| gm_ms_c64 | 4.939 | 6.7102 | 5.6631 | 5.7125 | 5.0495 | 6.5223 | 6.2399 | 5.2511 |
+| gain_c48 | 1.789 | 2.1308 | 1.9578 | 1.9536 | 1.9539 | 1.9348 | 1.9043 | 1.9516 |
+| phase_c48 | -0.46596 | -2.0996 | -1.6033 | -1.6926 | -2.6683 | -1.333 | -1.117 | -2.593 |
+| icore_ma_c48 | 0.61517 | 0.60365 | 0.61134 | 0.61196 | 0.61427 | 0.60525 | 0.60129 | 0.62033 |
+| gm_ms_c48 | 4.1115 | 5.5892 | 4.7121 | 4.7507 | 4.1865 | 5.452 | 5.2536 | 4.3173 |
+| gain_c32 | 1.3727 | 1.6776 | 1.515 | 1.5103 | 1.5096 | 1.5051 | 1.4845 | 1.5069 |
+| phase_c32 | -1.03 | -3.0165 | -2.3017 | -2.4322 | -3.2851 | -1.9183 | -1.5993 | -3.6461 |
+| icore_ma_c32 | 0.41023 | 0.4026 | 0.40771 | 0.40807 | 0.40962 | 0.40366 | 0.40094 | 0.41371 |
+| gm_ms_c32 | 3.0767 | 4.1984 | 3.5292 | 3.5536 | 3.1157 | 4.1137 | 3.9989 | 3.183 |
+| gain_c16 | 0.80786 | 1.0288 | 0.90409 | 0.89931 | 0.8931 | 0.90921 | 0.89921 | 0.89316 |
+| phase_c16 | -1.9983 | -4.4731 | -3.4396 | -3.6229 | -4.5561 | -2.886 | -2.4242 | -5.2791 |
+| icore_ma_c16 | 0.20517 | 0.20141 | 0.20395 | 0.20408 | 0.20486 | 0.20194 | 0.20051 | 0.20696 |
+| gm_ms_c16 | 1.7556 | 2.419 | 2.0199 | 2.0286 | 1.7637 | 2.3869 | 2.3477 | 1.7802 |
+| gain_c8 | 0.44407 | 0.58356 | 0.50213 | 0.49856 | 0.49149 | 0.51235 | 0.50801 | 0.49093 |
+| phase_c8 | -3.0794 | -5.8242 | -4.6086 | -4.8218 | -5.8388 | -3.8894 | -3.338 | -6.9058 |
+| icore_ma_c8 | 0.1026 | 0.10075 | 0.10201 | 0.10206 | 0.10244 | 0.10101 | 0.10027 | 0.10351 |
+| gm_ms_c8 | 0.94664 | 1.3178 | 1.0925 | 1.0951 | 0.94472 | 1.3105 | 1.2996 | 0.94489 |
+| gain_c0 | 0.000902 | 0.0016306 | 0.0014186 | 0.0012674 | 0.00035486 | 0.0014383 | 0.0014757 | 0.00013763 |
+| phase_c0 | -92.214 | -95.574 | -93.831 | -94.11 | -95.453 | -93.144 | -92.45 | 83.313 |
+| icore_ma_c0 | 1.4902e-06 | 1.0433e-06 | 1.0721e-06 | 1.0675e-06 | 1.5158e-06 | 1.0207e-06 | 8.9333e-07 | 1.7894e-06 |
+| gm_ms_c0 | 4.321e-06 | 4.6773e-06 | 4.1774e-06 | 3.0235e-06 | 2.4663e-06 | 4.6342e-06 | 4.3845e-06 | 6.5599e-09 |
+| dac_margin_mv | 102.92 | 168.99 | 158.37 | 154.62 | 144.75 | 160.19 | 135.69 | 180.42 |
+| gain45_db | 8.3908 | 9.1756 | 8.9511 | 8.9234 | 8.4953 | 8.9524 | 8.9606 | 8.5158 |
+| phase45_deg | 47.298 | 46.649 | 46.454 | 46.554 | 47.037 | 46.151 | 46.028 | 46.967 |
+
+#### states
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh | ss_cold_vddc_hi | ss_cold_vddc_lo | ff_hot_vddc_hi | ff_hot_vddc_lo |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| phase_rms_deg | 1.0059 | 1.102 | 1.0456 | 1.0531 | 0.65854 | 0.63172 | 1.0738 | 0.90138 | 1.2296 | 1.3264 | 0.93852 | 0.89903 |
+| phase_err_max_deg | 2.4342 | 2.6438 | 2.4748 | 2.5194 | 1.8507 | 1.3073 | 1.6035 | 1.5823 | 2.293 | 2.379 | 1.6407 | 1.5769 |
+| gain_var_rms_db | 0.18771 | 0.3159 | 0.23776 | 0.23491 | 0.14135 | 0.17372 | 0.086613 | 0.28599 | 0.11648 | 0.10451 | 0.29715 | 0.28747 |
+| gain_min_db | 15.471 | 18.666 | 17.042 | 16.724 | 15.669 | 18.44 | 17.257 | 15.959 | 19.31 | 19.167 | 14.584 | 14.521 |
+| dac_margin_mv | 102.92 | 168.99 | 158.37 | 154.62 | 144.75 | 160.19 | 135.69 | 180.42 | 136.23 | 136.07 | 177.53 | 177.06 |
+| phase_rms_deg, 8 mismatch samples | 0.98142..1.0961 | 1.0811..1.194 | 1.0275..1.1259 | 1.0365..1.13 | 0.65782..0.74369 | 0.47643..0.82172 | 0.83629..1.2932 | 0.84247..1.0347 | 1.0075..1.4509 | 1.0925..1.5578 | 0.85912..1.1019 | 0.8221..1.0624 |
+| phase_err_max_deg, 8 mismatch samples | 2.405..2.5179 | 2.6256..2.7527 | 2.4351..2.5735 | 2.485..2.614 | 1.7066..1.9162 | 1.0618..1.5539 | 1.4329..2.0507 | 1.5286..1.6889 | 2.0407..2.4961 | 2.1203..2.6189 | 1.6097..1.9126 | 1.5612..1.8517 |
+| gain_var_rms_db, 8 mismatch samples | 0.18582..0.1967 | 0.30701..0.32599 | 0.22847..0.25051 | 0.22552..0.24812 | 0.128..0.15582 | 0.15948..0.18602 | 0.074101..0.099613 | 0.26548..0.30535 | 0.1064..0.12893 | 0.096998..0.1175 | 0.28441..0.30827 | 0.27378..0.30007 |
+| gain_min_db, 8 mismatch samples | 15.155..15.816 | 18.6..18.747 | 16.787..17.277 | 16.47..16.968 | 15.487..15.823 | 18.178..18.661 | 16.889..17.657 | 15.886..16.056 | 18.969..19.648 | 18.828..19.509 | 14.416..14.733 | 14.355..14.669 |
+| dac_margin_mv, 8 mismatch samples | 81.067..109.31 | 147.89..178.44 | 138.25..166.91 | 135.09..163.05 | 126.62..143.31 | 139.53..169.25 | 116.83..141.67 | 158.67..191.93 | 117.65..142.08 | 117.5..141.92 | 155.86..189.06 | 155.38..188.6 |
+
+#### hd3
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh | ss_cold_vddc_hi | ss_cold_vddc_lo | ff_hot_vddc_hi | ff_hot_vddc_lo |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| hd3_dbc | -55.496 | -49.37 | -52.752 | -52.76 | -60.935 | -50.165 | -50.53 | -56.608 | -55.723 | -56.383 | -49.799 | -49.867 |
+| out_vppd_mv | 197.97 | 198.09 | 198.2 | 198.13 | 197.68 | 197.96 | 197.84 | 198.36 | 198.54 | 198.43 | 197.54 | 197.51 |
+
+#### noise
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh | ss_cold_vddc_hi | ss_cold_vddc_lo | ff_hot_vddc_hi | ff_hot_vddc_lo |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nf_state0_db | 12.407 | 8.1848 | 10.48 | 10.636 | 12.183 | 8.7327 | 9.562 | 11.479 | 8.8288 | 8.8582 | 11.937 | 11.96 |
+| nf_state8_db | 13.113 | 8.6595 | 11.092 | 11.239 | 12.819 | 8.952 | 9.7666 | 12.153 | 9.2069 | 9.2395 | 12.57 | 12.592 |
+| nf_db | 13.113 | 8.6595 | 11.092 | 11.239 | 12.819 | 8.952 | 9.7666 | 12.153 | 9.2069 | 9.2395 | 12.57 | 12.592 |
+
+#### cross
+
+| figure | ss_hot_lv | ff_cold_hv | sf_tt | fs_tt | tt_rchigh_hot_lv | tt_rclow_cold_hv | ss_cold_rclow | ff_hot_rchigh | ss_cold_vddc_hi | ss_cold_vddc_lo | ff_hot_vddc_hi | ff_hot_vddc_lo |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| steps_ok | 10 | 10 | 10 | 10 | 10 | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| settle_ns | 3.5 | 4.4 | 3.6 | 4 | 3.2 | 4.5 | 3.6 | 3.7 | 3.7 | 3.6 | 4 | 3.9 |
+
+### Monte Carlo with the five leaves extracted (commit e285938, make montecarlo)
+
+`make montecarlo MC_JOBS=2` on commit e285938 (888 s): 100 fixed-seed samples of the states bench
+at tt and ss_cold, five leaves extracted.
+
+| corner | RMS phase error: mean, sigma, worst | RMS gain variation: mean, sigma, worst |
+|---|---|---|
+| tt | 1.066, 0.0271, 1.138 deg (sample 13) | 0.2373, 0.0072, 0.2543 dB (sample 86) |
+| ss_cold | 1.285, 0.1165, 1.501 deg (sample 3) | 0.1119, 0.0071, 0.1315 dB (sample 86) |
+
+### Each leaf's cost (commit a037d16, make leafcost)
+
+`make leafcost LEAFCOST_JOBS=5` on commit a037d16 (the datasheet's pictures uncommitted; 97 s):
+the states, hd3 and noise benches at tt, ss_cold and ff_hot, nominal, with the core alone
+extracted and with the core and one other leaf extracted (the rest from their schematics, which
+hold no wire loads once a leaf is drawn). The review table gives each leaf's differences.
+
+#### the core alone extracted
+
+states bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase_rms_deg | 1.0382 | 1.2664 | 0.90951 |
+| phase_err_max_deg | 2.4824 | 2.3182 | 1.5708 |
+| gain_var_rms_db | 0.23975 | 0.11482 | 0.2934 |
+| gain_min_db | 18.03 | 20.37 | 15.674 |
+| dac_margin_mv | 156.89 | 136.23 | 177.4 |
+
+hd3 bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hd3_dbc | -52.705 | -55.73 | -49.743 |
+| out_vppd_mv | 198.24 | 198.55 | 197.66 |
+
+noise bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nf_state0_db | 9.9197 | 8.3066 | 11.243 |
+| nf_state8_db | 10.418 | 8.5871 | 11.775 |
+| nf_db | 10.418 | 8.5871 | 11.775 |
+
+
+#### the core and eucvec_s2d extracted
+
+states bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase_rms_deg | 1.0385 | 1.2665 | 0.90954 |
+| phase_err_max_deg | 2.4821 | 2.3193 | 1.5728 |
+| gain_var_rms_db | 0.23968 | 0.11474 | 0.2934 |
+| gain_min_db | 17.803 | 20.171 | 15.43 |
+| dac_margin_mv | 156.89 | 136.23 | 177.4 |
+
+hd3 bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hd3_dbc | -52.688 | -55.765 | -49.67 |
+| out_vppd_mv | 198.23 | 198.53 | 197.64 |
+
+noise bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nf_state0_db | 10.037 | 8.3817 | 11.391 |
+| nf_state8_db | 10.54 | 8.6644 | 11.928 |
+| nf_db | 10.54 | 8.6644 | 11.928 |
+
+
+#### the core and eucvec_ppf extracted
+
+states bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase_rms_deg | 1.0399 | 1.2601 | 0.91845 |
+| phase_err_max_deg | 2.4617 | 2.3012 | 1.6073 |
+| gain_var_rms_db | 0.239 | 0.11342 | 0.29466 |
+| gain_min_db | 17.16 | 19.488 | 14.828 |
+| dac_margin_mv | 156.89 | 136.23 | 177.4 |
+
+hd3 bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hd3_dbc | -52.673 | -55.726 | -49.731 |
+| out_vppd_mv | 198.21 | 198.53 | 197.59 |
+
+noise bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nf_state0_db | 10.437 | 8.7688 | 11.799 |
+| nf_state8_db | 11.039 | 9.1465 | 12.427 |
+| nf_db | 11.039 | 9.1465 | 12.427 |
+
+
+#### the core and eucvec_buf extracted
+
+states bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase_rms_deg | 1.0451 | 1.2724 | 0.91592 |
+| phase_err_max_deg | 2.5186 | 2.3414 | 1.5821 |
+| gain_var_rms_db | 0.23829 | 0.11289 | 0.29205 |
+| gain_min_db | 17.986 | 20.318 | 15.639 |
+| dac_margin_mv | 156.89 | 136.23 | 177.4 |
+
+hd3 bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hd3_dbc | -52.826 | -55.846 | -49.875 |
+| out_vppd_mv | 198.21 | 198.52 | 197.63 |
+
+noise bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nf_state0_db | 9.9221 | 8.3084 | 11.246 |
+| nf_state8_db | 10.421 | 8.5887 | 11.778 |
+| nf_db | 10.421 | 8.5887 | 11.778 |
+
+
+#### the core and eucvec_bias extracted
+
+states bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase_rms_deg | 1.0393 | 1.2751 | 0.90393 |
+| phase_err_max_deg | 2.4841 | 2.3263 | 1.5625 |
+| gain_var_rms_db | 0.23921 | 0.11427 | 0.29275 |
+| gain_min_db | 18.038 | 20.378 | 15.681 |
+| dac_margin_mv | 156.8 | 136.15 | 177.3 |
+
+hd3 bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hd3_dbc | -52.733 | -55.767 | -49.766 |
+| out_vppd_mv | 198.25 | 198.55 | 197.67 |
+
+noise bench:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nf_state0_db | 9.9165 | 8.3039 | 11.24 |
+| nf_state8_db | 10.414 | 8.5837 | 11.772 |
+| nf_db | 10.414 | 8.5837 | 11.772 |
 
 ### The crossings on the schematic (commit 2b59840, make crossings)
 

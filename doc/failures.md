@@ -699,3 +699,17 @@ Each leaf by its own gdstk script and checked in its own configuration of kind a
   the RMS phase error 0.32 / 0.90 / 0.82 deg). Fix: the stages centred again on the drawn core's
   gate load, C1 8.02 to 7.5 um and C2 6.74 to 7.2 um (a sweep of 13 pairs, `signoff sim
   signoff/eucvec_ppf.toml ppf --corner tt,ss_cold,ff_hot`): 0.33 / 0.25 / 0.19 deg.
+
+## The documents after the four leaves were drawn
+
+- **The outside-CI tables named the old netlists.** `make crossings` and `make oprange` wrote
+  "eucvec_vm extracted, the other blocks schematic" at the head of their tables, text fixed in
+  the Makefile, though their runs include signoff/eucvec.toml, where all five leaves have layout
+  keys. Fix: the header says that the five leaves are extracted (commit e285938).
+- **Three layout pictures were older than their GDS.** The PPF's, the core's and the buffer's
+  PNGs differed from a render of today's GDS (the PPF's was made before its C1 and C2 were
+  centred again, the core's before its current-density mend), and `make plots` rendered the core
+  alone. Fix: `make plots` renders every drawn leaf; the five PNGs
+  rendered again from the build of the CI job's commit.
+- **The settling plot carried a folder of one machine** in its PNG text. Fix: `make datasheet`
+  (e285938) wrote it again with `--made`, which names the command and the commit.
