@@ -21,9 +21,8 @@ from pathlib import Path
 
 def keep_cells(text, keep):
     """CONFIG's text with every [[cell]] block whose name is not in keep left out."""
-    lines = text.split("\n")
     out, block = [], None
-    for line in lines:
+    for line in text.split("\n") + [""]:           # a blank line after the last closes a final block
         if block is None and line.strip() == "[[cell]]":
             block = [line]
             continue
@@ -31,16 +30,11 @@ def keep_cells(text, keep):
             if line.strip():
                 block.append(line)
                 continue
-            name = tomllib.loads("\n".join(block[1:]))["name"]
-            if name in keep:
+            if tomllib.loads("\n".join(block[1:]))["name"] in keep:
                 out.extend(block)
             block = None
         out.append(line)
-    if block is not None:
-        name = tomllib.loads("\n".join(block[1:]))["name"]
-        if name in keep:
-            out.extend(block)
-    return "\n".join(out)
+    return "\n".join(out[:-1])
 
 
 def extracted_cells(text):
