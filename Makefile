@@ -24,6 +24,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GEN := build/gen
 comma := ,
+# the commit that an outside-CI table names, read by the shell when the recipe line runs
+COMMIT = $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes')
 
 .PHONY: all build deps docdeps gmid gen dec model cards records layout states test pytest signoff generated crossings montecarlo leafcost plots flow datasheet oprange oprange-table clean
 
@@ -197,7 +199,7 @@ oprange: layout
 	  $(SIGNOFF) sim $(OPR_CONFIG) itest --corner tt_itest$$v,ss_cold_itest$$v,ff_hot_itest$$v -j $(OPR_JOBS) \
 	    --out $(OPR_RUNS)/itest$$v > build/oprange/itest$$v.log 2>&1; \
 	done; \
-	echo "$$(( $$(date +%s) - start )) s at -j $(OPR_JOBS), on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)" > build/oprange/made
+	echo "$$(( $$(date +%s) - start )) s at -j $(OPR_JOBS), on $(COMMIT), $$(date -u +%Y-%m-%d)" > build/oprange/made
 	@$(MAKE) --no-print-directory oprange-table
 
 # the table alone, from the runs that make oprange left
@@ -246,7 +248,7 @@ crossings: build
 	  -j $(CROSS_JOBS) --out $(CROSS_RUNS)/vddc > build/crossings/vddc.log 2>&1 || status=1; \
 	wall=$$(( $$(date +%s) - start )); \
 	{ echo "# eucvec crossings: every figure at every crossing (ngspice; the five leaves extracted)"; \
-	  echo; echo "Made by make crossings ($(CROSS_CONFIG)) on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), $$wall s at -j $(CROSS_JOBS):"; \
+	  echo; echo "Made by make crossings ($(CROSS_CONFIG)) on $(COMMIT), $$(date -u +%Y-%m-%d), $$wall s at -j $(CROSS_JOBS):"; \
 	  echo; echo "    $(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(CROSS_BENCHES)) --corner $(CROSS_CORNERS) -j $(CROSS_JOBS) --out $(CROSS_RUNS)/corners"; \
 	  echo "    $(SIGNOFF) sim $(CROSS_CONFIG) $(subst $(comma), ,$(VDDC_BENCHES)) --corner $(VDDC_CORNERS) -j $(CROSS_JOBS) --out $(CROSS_RUNS)/vddc"; \
 	  echo; $(PYTHON) scripts/crossings.py $(CROSS_RUNS)/corners:$(CROSS_BENCHES):$(CROSS_CORNERS) \
@@ -265,19 +267,20 @@ crossings: build
 # keys left out); scripts/crossings.py tabulates every figure into build/leafcost/leafcost.md.
 # Exit 1 if a run fails to give its figures.
 LEAFCOST_SETS := core=eucvec_vm s2d=eucvec_vm+eucvec_s2d ppf=eucvec_vm+eucvec_ppf buf=eucvec_vm+eucvec_buf bias=eucvec_vm+eucvec_bias
+LEAFCOST_NAMES := $(foreach s,$(LEAFCOST_SETS),$(firstword $(subst =, ,$(s))))
 LEAFCOST_BENCHES := states,hd3,noise
 LEAFCOST_JOBS ?= 3
 leafcost: build
 	@rm -rf build/leafcost build/signoff/leafcost && mkdir -p build/leafcost
 	@$(PYTHON) scripts/leafcost.py signoff/eucvec.toml build/leafcost $(LEAFCOST_SETS)
-	@status=0; start=$$(date +%s); for set in $(foreach s,$(LEAFCOST_SETS),$(firstword $(subst =, ,$(s)))); do \
+	@status=0; start=$$(date +%s); for set in $(LEAFCOST_NAMES); do \
 	  echo "signoff sim: $(LEAFCOST_BENCHES) with the leaves of $$set extracted"; \
 	  $(SIGNOFF) sim build/leafcost/$$set.toml $(subst $(comma), ,$(LEAFCOST_BENCHES)) --corner tt,ss_cold,ff_hot --samples 0 \
 	    -j $(LEAFCOST_JOBS) --out build/signoff/leafcost/$$set > build/leafcost/$$set.log 2>&1 || status=1; \
 	done; wall=$$(( $$(date +%s) - start )); \
 	{ echo "# eucvec: each leaf's cost, the core extracted with one other leaf (ngspice)"; \
-	  echo; echo "Made by make leafcost on $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), $$wall s at -j $(LEAFCOST_JOBS); extracted: $(LEAFCOST_SETS)"; \
-	  for set in $(foreach s,$(LEAFCOST_SETS),$(firstword $(subst =, ,$(s)))); do \
+	  echo; echo "Made by make leafcost on $(COMMIT), $$(date -u +%Y-%m-%d), $$wall s at -j $(LEAFCOST_JOBS); extracted: $(LEAFCOST_SETS)"; \
+	  for set in $(LEAFCOST_NAMES); do \
 	    echo; echo "## $$set"; echo; \
 	    $(PYTHON) scripts/crossings.py build/signoff/leafcost/$$set:$(LEAFCOST_BENCHES):tt,ss_cold,ff_hot || echo "TABLE FAILED"; \
 	  done; } > build/leafcost/leafcost.md 2>&1 || status=1; \
