@@ -5,9 +5,9 @@ The project's review table: every finding of the plan's reviews (R1 to R8, the s
 cases 1 and 2, D1 to D5 of the review of the later plan, E1 to E5 of the review of the drawing
 plan, G1 to G7 of the review of the top and calibration plan), of the review of the five extracted
 leaves (F1 to F4), and of the work since (C1 to C3 from the crossings, P1 from the power-up run, X1
-and X2 from the drawn core's extraction, M1 and M2 from the model, and the repairs of the drawing
-round), each with its failing case, its severity, the fix, and the test or run that answers it with
-its result now.
+and X2 from the drawn core's extraction, M1 and M2 from the model, O1 from the datasheet's IREF
+range, and the repairs of the drawing round), each with its failing case, its severity, the fix,
+and the test or run that answers it with its result now.
 
 Unless a line names another run, figures are from the CI job (``bash .ci/run``, which runs
 ``make test``: pytest, then ``signoff run`` on each configuration in ``signoff/``) on a clean
@@ -522,6 +522,13 @@ Later findings
      - done, no effect: 0.576 / 0.770 / 0.529 deg before, 0.577 / 0.771 / 0.531 after; the larger
        differences stay in quadrants 1 and 3, where one axis runs on its + pair and the other on
        its - pair (F4)
+   * - O1
+     - datasheet offered IREF 60-140 uA, run only at tt, ss_cold, ff_hot; NF fails at 60 uA,
+       1.62 V, 85 C; power exceeds 20 mW at 140 uA
+     - medium
+     - IREF typ 100 uA only; the range section names benches
+     - datasheet
+     - done
 
 The repairs of the drawing round
 --------------------------------

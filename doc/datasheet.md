@@ -60,7 +60,7 @@ on at every code, 0 included.
 |---|---|---|---|---|---|---|
 | RFIN | signal | in | single-ended RF; the common-gate device's source through 16 pF is the 50 ohm match (S11 -10.6 to -11.4 dB at the three corners, the extracted s2d in blk_s2d, CI job on cf0c1a8); held at 0 V DC by 20 kohm | | 0 V DC | |
 | OUTP, OUTN | signal | out | differential RF to the next stage, source followers; characterised into 200 fF a side and 5 kohm differential | | 0.63 V DC (tt; blk_buf, the extracted buffer, CI job on cf0c1a8) | |
-| IREF | analog | in | reference current into the bias diode | 60 uA | 100 uA | 140 uA |
+| IREF | analog | in | reference current into the bias diode | | 100 uA | |
 | ITEST | analog | out | test current pin: in test mode the selected DAC's current flows into it; the tester holds it at a fixed level | 0.4 V | 0.6 V | 1.6 V |
 | CLK | digital | in | decoder clock, VDDD levels | | 100 MHz | 100 MHz |
 | RSTN | digital | in | reset, active low: asserts at once, releases through a two-flop synchroniser | | | |
@@ -81,18 +81,20 @@ core's input inverters; spice/eucvec.spice, the analog top, has them as inputs.
 | VDD, VDDC, VDDD | 1.62 V | 1.8 V | 1.98 V | VDDC within 50 mV of VDD (crossings, outside CI) |
 | temperature | -40 C | 27 C | 85 C | |
 | process | ss | tt | ff | sf and fs at the crossings (outside CI) |
-| IREF | 60 uA | 100 uA | 140 uA | every binding row and the DACs' 100 mV margin met at 60-140 uA at the three corners with mismatch (make oprange); 50 uA (NF) and 150 uA (the DACs' margin) miss |
+| IREF | | 100 uA | | Results and the crossings are at 100 uA. From 60 to 140 uA only tt, ss_cold and ff_hot were run (below), so this is no operating range. At 60 uA the NF row fails at 1.62 V and 85 C with typical and fast transistors, and HD3 reaches its -40 dBc limit at ff, 1.62 V, -40 C. At 140 uA the supply power at tt is above 20 mW. |
 | tester's ITEST level | 0.4 V | 0.6 V | 1.6 V | the itest row met at 0.4-1.6 V at the three corners (make oprange); 0.3 V misses; nothing above 1.6 V was run |
 | RF source | | 50 ohm | | |
 | output load | | 200 fF a side to VSS, 5 kohm differential | | the benches' model of the next stage |
 | CLK | | 100 MHz | | may stop between word updates |
 
-**The range of IREF and of the tester's ITEST level.** The rows, run again at the three corners
-with IREF or the tester's ITEST level moved from its nominal 100 uA and 0.6 V
+**The range of IREF and of the tester's ITEST level.** The rows of the states, itest, hd3 and
+noise benches, run again at tt, ss_cold and ff_hot with IREF moved from its nominal 100 uA, and
+the itest bench's rows with the tester's ITEST level moved from its nominal 0.6 V
 (oprange/eucvec_oprange.toml includes the CI configuration whole and adds only those corners).
+The supply-power row (sweep bench) was not run there.
 One `signoff sim` run a value, each at tt, ss_cold and ff_hot with the rows' mismatch samples (8
 fixed seeds for the RMS phase error, the gain variation at the extremes, ITEST and the DACs'
-margin); signoff judged every row, and scripts/oprange.py read its verdicts. Five leaves
+margin); signoff judged each of those rows, and scripts/oprange.py read its verdicts. Five leaves
 extracted. `make oprange OPR_JOBS=7`, 771 s, on commit 29afa60 with uncommitted changes to the
 documents alone (the analog netlists of the CI job on cf0c1a8):
 
@@ -101,7 +103,7 @@ documents alone (the analog netlists of the CI job on cf0c1a8):
     #   signoff sim oprange/eucvec_oprange.toml states itest hd3 noise --corner tt_irefI,ss_cold_irefI,ff_hot_irefI -j 7 --out build/signoff/oprange/irefI
     #   signoff sim oprange/eucvec_oprange.toml itest --corner tt_itestV,ss_cold_itestV,ff_hot_itestV -j 7 --out build/signoff/oprange/itestV
 
-| range (every binding row met at tt, ss_cold and ff_hot, with mismatch) | low | high | first miss below | first miss above |
+| range (the rows of the states, itest, hd3 and noise benches met at tt, ss_cold and ff_hot, with mismatch; for the ITEST level, the itest bench's) | low | high | first miss below | first miss above |
 |---|---|---|---|---|
 | IREF (ITEST at 0.6 V) | 60 uA | 140 uA | 50 uA: NF 15.2 dB (ff_hot; limit 15 dB) | 150 uA: the DACs' least Vds - Vdsat 93 mV (ss_cold, mismatch sample 3; the project's row, 100 mV) |
 | the tester's ITEST level (IREF 100 uA) | 0.4 V | 1.6 V (the highest run; the lowest supply is 1.62 V) | 0.3 V: ITEST against tail 4.81 % (ff_hot, mismatch sample 3) | none run |
