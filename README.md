@@ -99,11 +99,11 @@ worse of -40 C and 100 C. The strap with the least current-density margin is the
 row 3 VDD via2 on the I side (one cut for 32 units, ratio 1.16). Outside CI: the crossings, 100
 mismatch samples, each leaf's cost (`make leafcost`), the rows over IREF and the ITEST level at
 three corners, the band 0.9-1.1 GHz, the per-stage noise, HD3 over the states and the model's long
-records are in doc/datasheet.md, each with the run that made it. What is not met or not built stands in signoff/pending, which CI
-prints: the on-chip calibration that the specification leaves to later work, the DAC margin at
-one crossing with mismatch, the NF budget of the leaves' extraction, and the stretch HD3 at
-ff_hot. Design failures and attempts are in doc/failures.md, and the review findings with the
-runs that answer them in doc/design_review.rst.
+records are in doc/datasheet.md, each with the run that made it. What is not met or not built
+stands in signoff/pending, which CI prints: the on-chip calibration that the specification leaves
+to later work, the DAC margin at one crossing with mismatch, the NF budget of the leaves'
+extraction, and the stretch HD3 at ff_hot. Design failures and attempts are in doc/failures.md,
+and the review findings with the runs that answer them in doc/design_review.rst.
 
 ## Commands
 

@@ -542,12 +542,12 @@ The benches band and noise_stages, the plots (`make datasheet`) and the operatin
   "no run.log". Fix: a corner with samples and no nominal folder is tabulated from its samples.
 - **The range of IREF and of the ITEST level** (the datasheet, Operating conditions): the rows of
   the states, itest, hd3 and noise benches held from 60 to 140 uA of IREF, and the itest bench's
-  rows from 0.4 to 1.6 V of the ITEST level, at the three corners with mismatch; the supply-power row
-  was not run. Beyond: at 50 uA ITEST against the tail 2.38 % (ss_cold, mismatch; at 40 uA also
-  NF 15.9 dB at ff_hot); at 150 uA the RMS phase error 4.09 deg at ss_cold, where the DAC margin
-  is -52 mV; at an ITEST level of 0.3 V, 3.91 % (ff_hot, mismatch). IREF is specified at 100 uA,
-  so no row is missed; the one table, measured at 100 uA, is what narrows the range on the phase
-  side.
+  rows from 0.4 to 1.6 V of the ITEST level, at the three corners with mismatch; the supply-power
+  row was not run. Beyond: at 50 uA ITEST against the tail 2.38 % (ss_cold, mismatch; at 40 uA
+  also NF 15.9 dB at ff_hot); at 150 uA the RMS phase error 4.09 deg at ss_cold, where the DAC
+  margin is -52 mV; at an ITEST level of 0.3 V, 3.91 % (ff_hot, mismatch). IREF is specified at
+  100 uA, so no row is missed; the one table, measured at 100 uA, is what narrows the range on the
+  phase side.
 
 ## Current density, first on the drawn core (design review E4)
 
@@ -715,7 +715,3 @@ Each leaf by its own gdstk script and checked in its own configuration of kind a
   rendered again from the build of the CI job's commit.
 - **The settling plot carried a folder of one machine** in its PNG text. Fix: `make datasheet`
   (e285938) wrote it again with `--made`, which names the command and the commit.
-- **The datasheet offered IREF 60 to 140 uA as an operating condition.** `make oprange` ran that
-  range only at tt, ss_cold and ff_hot, and not the supply-power row, so no run reached 1.62 V and
-  85 C at 60 uA, where the NF row fails, nor the power at 140 uA, above 20 mW at tt. Fix: IREF is
-  given at 100 uA alone; the range section names the benches and corners that it ran.
